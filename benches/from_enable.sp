@@ -1,0 +1,29 @@
+from_enable: whole circuit from enable on the 20 kHz band, output once locked and settled
+.include $ROOT/cells/control.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/cells/master.spice
+.include $ROOT/cells/biquad.spice
+.include $ROOT/cells/filter.spice
+.include $ROOT/cells/disgmc.spice
+
+.param t_en=2u t_band=1 t_band2=2
+.param band1_a=0 band1_b=0 band1_c=0 band0_a=0 band0_b=0 band0_c=0
+.include $ROOT/benches/top_sources.inc
+
+* 40 mVpp square wave at 20 kHz, fifty clock periods long
+vin in_src 0 pulse(0.43 0.47 0.25u 20n 20n 24.98u 50u)
+rin in_src in 10k
+
+xdut en band1 band0 clk vref vcm in out ready vdd vss disgmc
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(out) v(in_src) v(ready)
+tran 20n 650u 0 100n
+meas tran ready_us when v(ready)=0.6 rise=1
+let ready_us = ready_us * 1e6
+print ready_us
+wrdata from_enable.dat v(out) v(in_src)
+.endc
+.end

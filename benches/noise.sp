@@ -1,0 +1,24 @@
+noise: master locked on the 100 kHz band, then .noise of the filter held at the locked bias
+.include $ROOT/cells/master.spice
+
+.param t_run=2.05u t_step=1 t_band=1 t_band2=1
+.param mid_start=1 mid_next=1 hi_start=1 hi_next=1
+.include $ROOT/benches/master_sources.inc
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(biasp)
+tran 10n 80u 0 50n
+meas tran biasp_locked avg v(biasp) from=70u to=80u
+shell sh $ROOT/benches/held_deck.sh $ROOT
+source held.cir
+alter vhold dc = tran1.biasp_locked
+
+* the switches take no part: the filter is continuous-time and its bias is held
+noise v(out_held) vin_held dec 50 1k 1meg
+setplot noise2
+let vrms_uv = onoise_total * 1e6
+print vrms_uv
+.endc
+.end

@@ -1,0 +1,33 @@
+* BIASP reference: Mctl into a four-unit tail diode, with preset
+.subckt bias_ref vctl vint biasp preset preset_n run run_n vdd vss
+
+* Mctl, long channel to keep vint within 0.3 to 0.6 V over the bands
+xmctl ctl_drain vctl vss vss sg13_lv_nmos w=0.4u l=15u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xctl_en biasp run ctl_drain vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* BIASP diode, four unit tails at 4 I_u
+xdiode1 biasp biasp vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdiode2 biasp biasp vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdiode3 biasp biasp vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdiode4 biasp biasp vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* power-down pull-up
+xoff biasp run vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* preset: four copies of Mctl as a diode, fed from rhigh
+* Four copies at four times the lock current give the same gate voltage at a quarter
+* of the impedance, so the preset overrides the integrator output.
+xpre_en pre_top preset_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpre_r pre_top pre_gate vss rhigh w=0.5u l=820u
+xpre1 pre_gate pre_gate vss vss sg13_lv_nmos w=0.4u l=15u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xpre2 pre_gate pre_gate vss vss sg13_lv_nmos w=0.4u l=15u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xpre3 pre_gate pre_gate vss vss sg13_lv_nmos w=0.4u l=15u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xpre4 pre_gate pre_gate vss vss sg13_lv_nmos w=0.4u l=15u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xpre_sn pre_gate preset vint vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpre_sp pre_gate preset_n vint vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* wire load estimate
+cw_ctl_drain ctl_drain vss 1f
+cw_pre_top pre_top vss 1f
+cw_pre_gate pre_gate vss 2f
+.ends bias_ref

@@ -1,0 +1,35 @@
+* gm_cell: PMOS-input five-transistor OTA, one tail unit
+.subckt gm_cell inp inn out biasp vdd vss
+* tail unit: fixed, copied 1:1 by the bias diode and the replica
+xtail tail biasp vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* input pair: W/L 0.15 gives 1.57 uS at 0.24 uA tail (VL 150 mV), 4u long for output resistance
+* Bulk goes to the tail, which keeps VSG and the tail headroom at 1.08 V.
+xinp d1 inp tail tail sg13_lv_pmos w=0.6u l=4u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xinn out inn tail tail sg13_lv_pmos w=0.6u l=4u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* load mirror: each side is a stack of eight 0.15u/0.75u segments on one gate
+* A single long sg13_lv_nmos has an Early voltage of only 2 to 4 V at these currents. The stack
+* of short segments gives about 7 dB more cell gain, its 6u total length keeps the mirror pole at
+* 7.7 MHz on the 100 kHz band, and its VGS of 0.41 V keeps d1 near VCM for a small systematic offset.
+xmd d1 d1 md1 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmd2 md1 d1 md2 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmd3 md2 d1 md3 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmd4 md3 d1 md4 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmd5 md4 d1 md5 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmd6 md5 d1 md6 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmd7 md6 d1 md7 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmd8 md7 d1 vss vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmo out d1 mo1 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmo2 mo1 d1 mo2 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmo3 mo2 d1 mo3 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmo4 mo3 d1 mo4 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmo5 mo4 d1 mo5 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmo6 mo5 d1 mo6 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmo7 mo6 d1 mo7 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmo8 mo7 d1 vss vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* wire load estimate
+cwire_d1 d1 vss 1f
+cwire_tail tail vss 1f
+.ends gm_cell

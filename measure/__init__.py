@@ -1,0 +1,1 @@
+"""Measurements that the disgmc benches make on ngspice output."""

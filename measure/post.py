@@ -1,0 +1,132 @@
+"""Figures of the disgmc benches, from what their decks wrote in the run folder.
+
+Run from the project's root after a deck, as `python3 -m measure.post BENCH [options]`. Each figure is
+printed as `name = value`. Any input that cannot be read ends the script with an error, so the run fails.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .data import MeasureError, read_wrdata
+from .response import error_pct, peak
+from .settling import overshoot_pct, period_means, ripple_pct, settle_time, worst
+from .spectrum import harmonics, thd_db
+
+BANDS = {"20k": 20e3, "50k": 50e3, "100k": 100e3}
+
+
+def run_folder():
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def output_thd(path, frequency, t_end, periods):
+    time, (out, source) = read_wrdata(path, 2)
+    thd, fundamental = thd_db(time, out, frequency, t_end, periods)
+    drive = harmonics(time, source, frequency, t_end, periods, orders=[1])[1]
+    return thd, fundamental, 20 * np.log10(fundamental / drive)
+
+
+def thd(arguments):
+    value, fundamental, gain = output_thd(run_folder() / "thd.dat", arguments.frequency, arguments.t_end,
+                                          arguments.periods)
+    say("thd_db", value)
+    say("fundamental_mv", fundamental * 1e3)
+    say("gain_db", gain)
+
+
+def from_enable(arguments):
+    value, fundamental, gain = output_thd(run_folder() / "from_enable.dat", arguments.frequency,
+                                          arguments.t_end, arguments.periods)
+    say("thd_db", value)
+    say("fundamental_mv", fundamental * 1e3)
+    say("gain_db", gain)
+
+
+def bands(arguments):
+    figures = {}
+    for segment in arguments.segments:
+        band, t_end = segment.split(":")
+        value, fundamental, _ = output_thd(run_folder() / "bands.dat", BANDS[band], float(t_end),
+                                           arguments.periods)
+        figures[f"thd_{band}_db"] = value
+        say(f"thd_{band}_db", value)
+        say(f"fundamental_{band}_mv", fundamental * 1e3)
+    say("thd_worst_db", worst(figures)[1])
+
+
+def f0(arguments):
+    for band, nominal in BANDS.items():
+        path = run_folder() / f"f0_{band}.dat"
+        frequency, (magnitude,) = read_wrdata(path, 1)
+        centre, gain = peak(frequency, magnitude)
+        say(f"f0_{band}_khz", centre / 1e3)
+        say(f"err_{band}_pct", error_pct(centre, nominal))
+        if band == "100k":
+            say("gain_100k_db", gain)
+
+
+def lock(arguments):
+    settles, overshoots, ripples, errors = {}, {}, {}, {}
+    for band in BANDS:
+        time, (current, x_error, phase) = read_wrdata(run_folder() / f"lock_{band}.dat", 3)
+        period = arguments.period
+        before = arguments.t_step - 10 * period
+        centres, means = period_means(time, current, period, arguments.t_run, arguments.t_step)
+        locked = float(np.mean(means[-10:]))
+        settles[band] = (settle_time(centres, means, 0.01, final=locked) - arguments.t_run) * 1e6
+        after_centres, after_means = period_means(time, current, period, arguments.t_step, time[-1])
+        final = float(np.mean(after_means[-10:]))
+        overshoots[band] = overshoot_pct(after_means, locked, final)
+        ripples[band] = ripple_pct(time, current, before, arguments.t_step)
+        falling = np.nonzero((phase[:-1] > arguments.half) & (phase[1:] <= arguments.half))[0]
+        falling = falling[(time[falling] > before) & (time[falling] < arguments.t_step)]
+        if len(falling) == 0:
+            raise MeasureError(f"lock_{band}: no falling edge of phi2 before the step")
+        errors[band] = float(np.max(np.abs(x_error[falling]))) * 1e3
+        say(f"settle_{band}_us", settles[band])
+        say(f"overshoot_{band}_pct", overshoots[band])
+        say(f"ripple_{band}_pct", ripples[band])
+        say(f"x_err_{band}_mv", errors[band])
+        say(f"iu_{band}_na", locked * 1e9)
+    say("settle_us", worst(settles)[1])
+    say("overshoot_pct", worst(overshoots)[1])
+    say("ripple_pct", worst(ripples)[1])
+    say("x_err_mv", worst(errors)[1])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="measure.post")
+    commands = parser.add_subparsers(dest="bench", required=True)
+    for name in ("thd", "from_enable"):
+        command = commands.add_parser(name)
+        command.add_argument("--frequency", type=float, required=True)
+        command.add_argument("--t-end", type=float, required=True)
+        command.add_argument("--periods", type=int, default=10)
+    command = commands.add_parser("bands")
+    command.add_argument("--segments", nargs="+", required=True, help="BAND:T_END, for example 100k:600e-6")
+    command.add_argument("--periods", type=int, default=10)
+    commands.add_parser("f0")
+    command = commands.add_parser("lock")
+    command.add_argument("--t-run", type=float, required=True, help="time at which run rises")
+    command.add_argument("--t-step", type=float, required=True, help="time of the clock step")
+    command.add_argument("--period", type=float, default=1e-6)
+    command.add_argument("--half", type=float, default=0.6, help="phi2 threshold, V")
+    arguments = parser.parse_args(argv)
+    try:
+        {"thd": thd, "from_enable": from_enable, "bands": bands, "f0": f0, "lock": lock}[arguments.bench](arguments)
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"measure.post {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

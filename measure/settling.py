@@ -1,0 +1,73 @@
+"""Settling, overshoot and ripple of the tuning bias from clock-period averages."""
+
+import numpy as np
+
+from .data import MeasureError
+
+
+def period_means(time, value, period, t_start, t_end):
+    """Mean of each whole period from t_start to t_end: midpoints and means."""
+    if period <= 0 or t_end <= t_start:
+        raise MeasureError("bad period or window")
+    if t_start < time[0] or t_end > time[-1] * (1 + 1e-9):
+        raise MeasureError("window outside the data")
+    count = int(np.floor((t_end - t_start) / period + 1e-9))
+    if count < 1:
+        raise MeasureError("window shorter than a period")
+    edges = t_start + period * np.arange(count + 1)
+    fine = np.union1d(time[(time > edges[0]) & (time < edges[-1])], edges)
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(fine) * 0.5 *
+                              (np.interp(fine[1:], time, value) + np.interp(fine[:-1], time, value)))))
+    at_edges = np.interp(edges, fine, integral)
+    return 0.5 * (edges[1:] + edges[:-1]), np.diff(at_edges) / period
+
+
+def settle_time(times, means, tolerance, final=None):
+    """First time after which every mean stays within tolerance of the final value (the last mean)."""
+    means = np.asarray(means, dtype=float)
+    if len(means) < 2:
+        raise MeasureError("too few periods")
+    final = means[-1] if final is None else final
+    if final == 0:
+        raise MeasureError("final value is zero")
+    outside = np.nonzero(np.abs(means - final) > tolerance * abs(final))[0]
+    if len(outside) == 0:
+        return times[0]
+    if outside[-1] == len(means) - 1:
+        raise MeasureError("not settled by the end of the record")
+    return times[outside[-1] + 1]
+
+
+def overshoot_pct(means, before, after=None):
+    """Overshoot beyond the new final value, as a share of the step from `before`."""
+    means = np.asarray(means, dtype=float)
+    after = means[-1] if after is None else after
+    step = after - before
+    if step == 0:
+        raise MeasureError("no step")
+    beyond = (means - after) / step
+    return max(0.0, float(np.max(beyond))) * 100
+
+
+def ripple_pct(time, value, t_start, t_end):
+    """Peak-to-peak over mean within a window."""
+    inside = (time >= t_start) & (time <= t_end)
+    if np.count_nonzero(inside) < 4:
+        raise MeasureError("too few points in the ripple window")
+    window = value[inside]
+    mean = np.mean(window)
+    if mean == 0:
+        raise MeasureError("zero mean")
+    return (np.max(window) - np.min(window)) / abs(mean) * 100
+
+
+def worst(figures, larger_is_worse=True):
+    """Name and value of the worst of several named figures."""
+    if not figures:
+        raise MeasureError("no figures")
+    for name, value in figures.items():
+        if value is None or not np.isfinite(value):
+            raise MeasureError(f"{name}: no value")
+    pick = max if larger_is_worse else min
+    name = pick(figures, key=figures.get)
+    return name, figures[name]

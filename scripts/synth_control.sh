@@ -1,0 +1,11 @@
+#!/usr/bin/env bash
+# Regenerates cells/control.spice from rtl/control.sv
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+mkdir -p "$root/build/synth_control"
+
+# abc can hang when TMPDIR is long
+export TMPDIR=/tmp
+export CONTROL_ROOT=$root
+yosys -q -l "$root/build/synth_control/yosys.log" -c "$root/scripts/synth_control.tcl"

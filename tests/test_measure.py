@@ -1,0 +1,175 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.data import MeasureError, read_wrdata
+from measure.response import error_pct, peak
+from measure.settling import overshoot_pct, period_means, ripple_pct, settle_time, worst
+from measure.spectrum import harmonics, thd_db
+
+CASES = Path(__file__).parent / "cases"
+
+
+def uneven_time(t_end, count, seed=3):
+    """Time points with uneven steps, as ngspice gives them."""
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, count)
+    return np.concatenate(([0.0], np.cumsum(steps) / np.sum(steps) * t_end))
+
+
+# spectrum
+
+def test_thd_of_known_harmonics():
+    time = uneven_time(100e-6, 20000)
+    frequency = 100e3
+    value = 0.45 + 0.025 * np.sin(2 * np.pi * frequency * time) \
+        + 0.00025 * np.sin(2 * np.pi * 2 * frequency * time) \
+        + 0.0005 * np.cos(2 * np.pi * 3 * frequency * time)
+    thd, fundamental = thd_db(time, value, frequency, 100e-6, 10)
+    expected = 20 * math.log10(math.hypot(0.00025, 0.0005) / 0.025)
+    assert thd == pytest.approx(expected, abs=0.2)
+    assert fundamental == pytest.approx(0.025, rel=0.002)
+
+
+def test_thd_doubles_with_the_harmonic():
+    time = uneven_time(50e-6, 20000)
+    base = np.sin(2 * np.pi * 1e5 * time)
+    small, _ = thd_db(time, base + 0.01 * np.sin(2 * np.pi * 3e5 * time), 1e5, 50e-6, 5)
+    large, _ = thd_db(time, base + 0.02 * np.sin(2 * np.pi * 3e5 * time), 1e5, 50e-6, 5)
+    assert large - small == pytest.approx(6.02, abs=0.1)
+    assert small == pytest.approx(-40, abs=0.1)
+
+
+def test_square_wave_harmonics():
+    # A square wave holds only odd harmonics, of 4/(pi k) its height.
+    time = np.linspace(0, 40e-6, 80001)
+    value = 0.02 * np.sign(np.sin(2 * np.pi * 1e5 * time + 1e-9))
+    amplitudes = harmonics(time, value, 1e5, 40e-6, 4)
+    assert amplitudes[1] == pytest.approx(4 / math.pi * 0.02, rel=0.01)
+    assert amplitudes[3] == pytest.approx(4 / (3 * math.pi) * 0.02, rel=0.02)
+    assert amplitudes[2] < 1e-4 * amplitudes[1]
+
+
+def test_window_outside_data_fails():
+    time = np.linspace(0, 10e-6, 1000)
+    with pytest.raises(MeasureError):
+        thd_db(time, np.sin(2 * np.pi * 1e5 * time), 1e5, 20e-6, 10)
+
+
+def test_no_signal_fails():
+    time = np.linspace(0, 10e-6, 1000)
+    with pytest.raises(MeasureError):
+        thd_db(time, np.zeros_like(time), 1e5, 10e-6, 1)
+
+
+# response
+
+def test_peak_of_known_band_pass():
+    frequency, magnitude = np.loadtxt(CASES / "bandpass_100k_q2.dat", unpack=True)
+    centre, gain = peak(frequency, magnitude)
+    assert centre == pytest.approx(1e5, rel=0.003)
+    assert gain == pytest.approx(20 * math.log10(1.2), abs=0.02)
+    assert error_pct(centre, 2e5) == pytest.approx(50, abs=0.5)
+    assert error_pct(centre * 2, 1e5) == pytest.approx(100, abs=0.5)
+
+
+def test_peak_at_sweep_end_fails():
+    frequency = np.logspace(3, 4, 20)
+    with pytest.raises(MeasureError):
+        peak(frequency, frequency)
+
+
+def test_negative_magnitude_fails():
+    with pytest.raises(MeasureError):
+        peak([1, 2, 3], [1, -2, 1])
+
+
+# settling
+
+def test_period_means_remove_ripple():
+    time = uneven_time(20e-6, 40000)
+    value = 2.0 + 0.3 * np.sin(2 * np.pi * 1e6 * time)
+    _, means = period_means(time, value, 1e-6, 0, 20e-6)
+    assert len(means) == 20
+    assert np.allclose(means, 2.0, atol=1e-3)
+
+
+def test_settle_of_known_exponential():
+    # 1% of a unit step is reached at tau ln 100.
+    tau = 6e-6
+    time = uneven_time(100e-6, 50000)
+    value = 1.0 - np.exp(-time / tau)
+    centres, means = period_means(time, value, 0.1e-6, 0, 100e-6)
+    settle = settle_time(centres, means, 0.01)
+    assert settle == pytest.approx(tau * math.log(100), rel=0.03)
+
+
+def test_settle_of_falling_step():
+    time = uneven_time(100e-6, 50000)
+    value = 1.0 + np.exp(-time / 6e-6)
+    centres, means = period_means(time, value, 0.1e-6, 0, 100e-6)
+    assert settle_time(centres, means, 0.01) == pytest.approx(6e-6 * math.log(100), rel=0.03)
+
+
+def test_unsettled_record_fails():
+    time = np.linspace(0, 10e-6, 1001)
+    centres, means = period_means(time, 1 - np.exp(-time / 20e-6), 1e-6, 0, 10e-6)
+    with pytest.raises(MeasureError):
+        settle_time(centres, means, 0.001, final=1.0)
+
+
+def test_overshoot_of_known_response():
+    # Second-order step with zeta = 0.5 overshoots by exp(-pi zeta / sqrt(1 - zeta^2)) = 16.3%.
+    zeta, omega = 0.5, 2 * np.pi * 25e3
+    time = np.linspace(0, 400e-6, 40001)
+    damped = omega * math.sqrt(1 - zeta ** 2)
+    response = 1 - np.exp(-zeta * omega * time) * (np.cos(damped * time)
+                                                    + zeta / math.sqrt(1 - zeta ** 2) * np.sin(damped * time))
+    rising = 1.0 + 0.05 * response
+    falling = 1.0 - 0.05 * response
+    expected = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+    assert overshoot_pct(rising, 1.0) == pytest.approx(expected, abs=0.3)
+    assert overshoot_pct(falling, 1.0) == pytest.approx(expected, abs=0.3)
+    assert overshoot_pct(1.0 + 0.05 * (1 - np.exp(-time / 1e-5)), 1.0) == pytest.approx(0, abs=1e-6)
+
+
+def test_ripple_of_known_wave():
+    time = np.linspace(0, 10e-6, 10001)
+    value = 1.0 + 0.02 * np.sin(2 * np.pi * 1e6 * time)
+    assert ripple_pct(time, value, 0, 10e-6) == pytest.approx(4.0, rel=0.01)
+
+
+def test_worst_in_both_orders():
+    assert worst({"thd_100k": -50.0, "thd_20k": -42.0}) == ("thd_20k", -42.0)
+    assert worst({"thd_20k": -42.0, "thd_100k": -50.0}) == ("thd_20k", -42.0)
+    assert worst({"a": 3.0, "b": 7.0}, larger_is_worse=False) == ("a", 3.0)
+    assert worst({"b": 7.0, "a": 3.0}, larger_is_worse=False) == ("a", 3.0)
+
+
+def test_worst_of_missing_value_fails():
+    with pytest.raises(MeasureError):
+        worst({"thd_100k": -50.0, "thd_20k": float("nan")})
+    with pytest.raises(MeasureError):
+        worst({})
+
+
+# files
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_wrdata(tmp_path / "absent.dat", 1)
+
+
+@pytest.mark.parametrize("name", ["garbled.dat", "not_a_number.dat", "text_in_data.dat", "empty.dat"])
+def test_bad_file_fails(name):
+    with pytest.raises(MeasureError):
+        read_wrdata(CASES / name, 2 if name == "garbled.dat" else 1)
+
+
+def test_wrdata_columns(tmp_path):
+    path = tmp_path / "two.dat"
+    path.write_text(" 0 1 0 2\n 1e-6 3 1e-6 4\n")
+    scale, (first, second) = read_wrdata(path, 2)
+    assert list(scale) == [0, 1e-6]
+    assert list(first) == [1, 3] and list(second) == [2, 4]
