@@ -6,25 +6,25 @@ bands: whole circuit from enable, BAND stepped from 100 to 50 to 20 kHz while ru
 .include $ROOT/cells/filter.spice
 .include $ROOT/cells/disgmc.spice
 
-* 100 kHz until 400 us, 50 kHz until 800 us, then 20 kHz
-.param t_en=2u t_band=400u t_band2=800u
+* 100 kHz until 200 us, 50 kHz until 450 us, then 20 kHz
+.param t_en=2u t_band=200u t_band2=450u
 .param band1_a=1 band1_b=0 band1_c=0 band0_a=0 band0_b=1 band0_c=0
 .include $ROOT/benches/top_sources.inc
 
 * the square wave follows the band; each hand-over falls where both waves are low
 vin100 in100 0 pulse(0.43 0.47 0.25u 20n 20n 4.98u 10u)
-vin50 in50 0 pulse(0.43 0.47 400.25u 20n 20n 9.98u 20u)
-vin20 in20 0 pulse(0.43 0.47 800.25u 20n 20n 24.98u 50u)
-bin in_src 0 v = time < 400.1u ? v(in100) : time < 800.1u ? v(in50) : v(in20)
+vin50 in50 0 pulse(0.43 0.47 200.25u 20n 20n 9.98u 20u)
+vin20 in20 0 pulse(0.43 0.47 450.25u 20n 20n 24.98u 50u)
+bin in_src 0 v = time < 200.1u ? v(in100) : time < 450.1u ? v(in50) : v(in20)
 rin in_src in 10k
 
 xdut en band1 band0 clk vref vcm in out ready vdd vss disgmc
 
-.option method=gear reltol=1e-4
+.option reltol=1e-3 itl4=100 trtol=20
 .control
 set num_threads=1
 save v(out) v(in_src)
-tran 20n 1400u 0 100n
+tran 20n 750u 0 100n
 wrdata bands.dat v(out) v(in_src)
 .endc
 .end

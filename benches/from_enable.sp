@@ -10,20 +10,17 @@ from_enable: whole circuit from enable on the 20 kHz band, output once locked an
 .param band1_a=0 band1_b=0 band1_c=0 band0_a=0 band0_b=0 band0_c=0
 .include $ROOT/benches/top_sources.inc
 
-* 40 mVpp square wave at 20 kHz, fifty clock periods long
+* 40 mVpp square wave at 20 kHz, fifty clock periods long, two periods judged
 vin in_src 0 pulse(0.43 0.47 0.25u 20n 20n 24.98u 50u)
 rin in_src in 10k
 
 xdut en band1 band0 clk vref vcm in out ready vdd vss disgmc
 
-.option method=gear reltol=1e-4
+.option reltol=1e-3 itl4=100 trtol=20
 .control
 set num_threads=1
-save v(out) v(in_src) v(ready)
-tran 20n 650u 0 100n
-meas tran ready_us when v(ready)=0.6 rise=1
-let ready_us = ready_us * 1e6
-print ready_us
+save v(out) v(in_src)
+tran 20n 450u 0 100n
 wrdata from_enable.dat v(out) v(in_src)
 .endc
 .end

@@ -1,4 +1,4 @@
-* disgmc tuning master: replica chop-swap charge on the 20 kHz bank
+master_chop: replica chop-swap charge against the 20 kHz packet, X held at VCM
 .param vbp_ov=0.32
 
 vdd vdd 0 {vdd}
@@ -39,7 +39,7 @@ meas tran i_held2 avg i(vx_held2) from=4u to=24u
 meas tran v_sense avg v(xchopped.sense) from=4u to=24u
 let sc_fc = -i_bank*1e-6*1e15
 let swap_fc = ((i_held1 + i_held2)/2 - i_chopped)*1e-6*1e15
-let swap_pct = 100*swap_fc/sc_fc
+let swap_pct = 100*abs(swap_fc/sc_fc)
 let sense_mv = (v_sense - 0.45)*1e3
 echo "sc_fc = $&sc_fc"
 echo "swap_fc = $&swap_fc"

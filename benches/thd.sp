@@ -16,12 +16,12 @@ rin in_src in 10k
 
 xdut en band1 band0 clk vref vcm in out ready vdd vss disgmc
 
-.option method=gear reltol=1e-4
+.option reltol=1e-3 itl4=100 trtol=20
 .control
 set num_threads=1
 save v(out) v(in_src) i(vdd)
-tran 20n 320u 0 100n
-meas tran idd_avg avg i(vdd) from=220u to=320u
+tran 20n 250u 0 100n
+meas tran idd_avg avg i(vdd) from=150u to=250u
 let idd_ua = -idd_avg * 1e6
 print idd_ua
 wrdata thd.dat v(out) v(in_src)

@@ -12,3 +12,24 @@ schematic at typical unless a corner is named.
 | The mirror ratio came out at 0.75, BP and LP sat 20 to 50 mV off VCM and C read 3% high. | One internal node of the stack had the same name as d1, which shorted a diode segment. | Unique node names in the stack (md1 to md7, mo1 to mo7). |
 | The capacitor correction for node loads was wrong by the same error. | It was sized from the loads of the broken cell. | Loads measured again on the corrected cell. C now reads 4.984 pF. |
 | .noise stopped with "no data saved". | A `save` list came before the noise analysis. | The noise analysis runs before any save list. |
+| The first held-filter benches (f0, noise) ran past their 10-minute limit. | The held copy of the filter sat in the same circuit as the master, so its 342 devices were solved at every one of the master's clock-edge time points. | The held filter is a circuit of its own (`benches/held_deck.sh` writes it from the run's own models and cells), loaded after the master's transient. |
+
+## Tuning master
+
+| failure | cause | fix |
+|---|---|---|
+| The chopped replica put 5.9 fC into X at each swap, 42% of the 13.9 fC packet, on the 20 kHz band at fast_hot (replica and SC alone, X held at VCM). | The mirror-side drain moved between the mirror's VGS and X at every swap, with the same sign each time. | A small stage drives the mirror gate and holds the mirror-side drain at VCM, so both drains stay at VCM. What is left is 0.48 fC (3.4%). It also removes the replica's systematic offset. |
+| The integrator had 36 dB of gain, and X sat 1.5 mV (20 kHz) to 4.3 mV (100 kHz) below VCM. | These NMOS keep an Early voltage of about 3 V even at L = 20 um. | Self-biased cascode mirror (rhigh drop for the cascode bias), 54 dB. X now sits 0.2 to 0.9 mV low. |
+| The 100 kHz band had not settled 119 us after run, with Cint = 10 pF. | Mctl's gm/I falls from about 10 to 5 per volt between the 20 and 100 kHz bands, so the loop slows as the bias rises. | Cint is 2, 3 and 4 pF for the three bands, not 2, 5 and 10 pF. The 100 kHz band settles in about 85 us. |
+| The operating point failed on the 20 kHz band, with rhigh vmax warnings and a stalled transient. | With run low the loop nodes have no defined level, and Newton wanders. | `.nodeset` on X, vint, vctl and BIASP in every bench that holds the master. |
+| Mctl at 0.5/10 um put vint at 0.28 V, under the integrator's range. | Too little gate drive needed at that size. | Mctl is 0.4/15 um, and vint now sits at 0.32 to 0.59 V over the bands. |
+| The replica first copied the stand-in cell's input pair (0.5/2 um), while the filter cell had moved to 0.6/4 um. | The two blocks were sized side by side. | The replica's pair is the filter cell's (0.6/4 um, bulk on the tail). |
+
+## Whole circuit
+
+| failure | cause | fix |
+|---|---|---|
+| The operating point of the whole circuit did not converge (gmin and source stepping both failed). | The loop's nodes float with run low, as in the master alone, and the logic adds many more unknowns. | The master's nodesets, on the nodes inside the top cell. |
+| Ramping every source up with the supply, to start from the trivial zero point, stopped at 0.32 us with "timestep too small" at EN. | The flip-flops pass through undefined states while the supply ramps. | Dropped. The supplies are on from the start and the nodesets give the operating point. |
+| Every transient with the standard-cell logic stopped with "timestep too small" at a node on a clock edge (CLK or EN), with method=gear at reltol 1e-3 or 1e-4, with or without lowered gmin, rshunt, cshunt or wire loads on every logic net. | Newton fails to converge within ngspice's default 10 iterations at some edges of the kit's flip-flops, the step is cut until it vanishes, and gear keeps failing there. | The benches that hold the logic use the trapezoidal method with up to 100 iterations a time point (`.option reltol=1e-3 itl4=100 trtol=20`). The control logic alone then runs at 0.79 s per simulated us. |
+| A first 20 us run of the whole circuit took 15 s per simulated us. | Each of the logic's edges forces about 1,000 PSP devices through 5 to 20 Newton iterations, and gear with reltol 1e-4 took many short steps. | The options above cut it to 3.7 s per simulated us, and the whole-circuit benches were shortened to fit (see the CPU-time record). |
