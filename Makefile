@@ -4,7 +4,7 @@ PYTHON ?= /usr/bin/python3
 CONFIG := signoff/disgmc.toml
 LOGIC_BUILD := build/logic
 
-.PHONY: all netlist netlist-check test test-measure test-logic typical signoff ci clean
+.PHONY: all netlist netlist-check test test-measure test-logic typical biquad signoff ci clean
 
 all: netlist test
 
@@ -32,8 +32,12 @@ test-logic:
 
 # the main job: whole circuit and held filter at typical
 typical:
-	signoff sim $(CONFIG) thd --corner tt
-	signoff sim $(CONFIG) f0 --corner tt
+	signoff sim $(CONFIG) f0 --corner tt --samples 0
+	signoff sim $(CONFIG) thd --corner tt --samples 0
+
+# filter alone on a bench bias: section Q and peak gain
+biquad:
+	signoff sim $(CONFIG) biquad --corner tt
 
 signoff:
 	signoff run $(CONFIG)

@@ -15,15 +15,45 @@ xci4_p vref chop gate_b vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u
 xtail1 tail1 biasp vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xinp1 drain_a gate_a tail1 tail1 sg13_lv_pmos w=0.6u l=4u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xinn1 drain_b gate_b tail1 tail1 sg13_lv_pmos w=0.6u l=4u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmd1 drain_a mirror vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmo1 drain_b mirror vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* load mirror stacks as in gm_cell, for the same output resistance
+xmd1 drain_a mirror xmd1_1 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmd12 xmd1_1 mirror xmd1_2 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmd13 xmd1_2 mirror xmd1_3 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmd14 xmd1_3 mirror xmd1_4 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmd15 xmd1_4 mirror xmd1_5 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmd16 xmd1_5 mirror xmd1_6 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmd17 xmd1_6 mirror xmd1_7 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmd18 xmd1_7 mirror vss vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmo1 drain_b mirror xmo1_1 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmo12 xmo1_1 mirror xmo1_2 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmo13 xmo1_2 mirror xmo1_3 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmo14 xmo1_3 mirror xmo1_4 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmo15 xmo1_4 mirror xmo1_5 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmo16 xmo1_5 mirror xmo1_6 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmo17 xmo1_6 mirror xmo1_7 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmo18 xmo1_7 mirror vss vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * unit 2, device sizes as in gm_cell
 xtail2 tail2 biasp vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xinp2 drain_a gate_a tail2 tail2 sg13_lv_pmos w=0.6u l=4u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xinn2 drain_b gate_b tail2 tail2 sg13_lv_pmos w=0.6u l=4u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmd2 drain_a mirror vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmo2 drain_b mirror vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* load mirror stacks as in gm_cell
+xmd2 drain_a mirror xmd2_1 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmd22 xmd2_1 mirror xmd2_2 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmd23 xmd2_2 mirror xmd2_3 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmd24 xmd2_3 mirror xmd2_4 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmd25 xmd2_4 mirror xmd2_5 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmd26 xmd2_5 mirror xmd2_6 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmd27 xmd2_6 mirror xmd2_7 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmd28 xmd2_7 mirror vss vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmo2 drain_b mirror xmo2_1 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmo22 xmo2_1 mirror xmo2_2 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmo23 xmo2_2 mirror xmo2_3 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmo24 xmo2_3 mirror xmo2_4 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmo25 xmo2_4 mirror xmo2_5 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmo26 xmo2_5 mirror xmo2_6 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmo27 xmo2_6 mirror xmo2_7 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmo28 xmo2_7 mirror vss vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * output chopper
 xco1_n sense chop drain_a vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
@@ -37,12 +67,19 @@ xco4_p x chop drain_a vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u p
 
 * mirror gate driver
 * The mirror-side drain is held at vcm by this stage in place of a diode, so both drains
-* stay at vcm and a chop swap moves no charge into x. The diode is sized for the
-* mirror's share of the tail at lock, which keeps sense within about 16 mV of vcm.
+* stay at vcm and a chop swap moves no charge into x. Its diode is one mirror stack at
+* half a tail unit, as each mirror stack carries, so sense balances at vcm on every band.
 xatail amp_tail biasp vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xasense vss sense amp_tail amp_tail sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xavcm mirror vcm amp_tail amp_tail sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xadiode mirror mirror vss vss sg13_lv_nmos w=0.85u l=2u as=0.29p ad=0.29p ps=2.38u pd=2.38u
+xadiode mirror mirror xadiode_1 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xadiode2 xadiode_1 mirror xadiode_2 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xadiode3 xadiode_2 mirror xadiode_3 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xadiode4 xadiode_3 mirror xadiode_4 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xadiode5 xadiode_4 mirror xadiode_5 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xadiode6 xadiode_5 mirror xadiode_6 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xadiode7 xadiode_6 mirror xadiode_7 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xadiode8 xadiode_7 mirror vss vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * sense cap sets the dominant pole of the gate loop
 xcsense sense vss cap_cmim w=8u l=8u
 

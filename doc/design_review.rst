@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and the
-plan and worked concrete cases through it by hand. A second review of the plan added two cases (S1 and
+The plan was reviewed before any circuit was drawn. Its cases were worked by hand from the
+specification and the plan alone. A second review of the plan added two cases (S1 and
 S2). Each finding below was accepted, the plan or the circuit was changed, and a bench now covers it.
 Figures in the last column are named by the bench that prints them. "Open" means the case is covered by
 a row that is still in ``signoff/pending``.
@@ -89,12 +89,15 @@ a row that is still in ``signoff/pending``.
      - Swapping the replica's load mirror every cycle moves a drain between the mirror's VGS and X,
        injecting charge of one sign at every swap, about 10% of f0 on 20 kHz at fast_hot.
      - blocks f0_20k at fast_hot
-     - See the replica notes below.
-     - f0_20k at every corner
+     - The case held in simulation (replica and bank alone, X held at VCM, fast_hot): 5.9 fC a
+       swap against a 13.9 fC packet. A small stage now drives the mirror gate and holds the
+       mirror-side drain at VCM, so both drains stay at VCM. The residue is 2.3% at tt and 5.1% at
+       fast_hot.
+     - ``master_chop`` row replica_swap_charge (open at fast_hot)
    * - S2
      - A settling figure taken on the BIASP voltage hides about 10% of tail-current error, since 1%
        of 0.8 V is 8 mV at gm/I of 12 per volt.
      - lock_settle passes on a wrong quantity
      - settle_us, overshoot_pct and ripple_pct are taken on the drain current of one filter tail
        unit (bench device on BIASP), settling meaning within 1% of that current's final value.
-     - lock bench
+     - lock rows lock_settle and lock_overshoot

@@ -59,7 +59,45 @@ cells; `cells/control.spice` is generated from it by `scripts/synth_control.sh` 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet) and was printed by the last whole
+`signoff run signoff/disgmc.toml`, run by `.ci/run` on a clean clone (its `spec/values.csv`). Corners:
+tt is 1.2 V and 27 C, slow_cold is ss at 1.08 V and 0 C with wcs passives, fast_hot is ff at 1.32 V and
+70 C with bcs passives. "Open" rows are in `signoff/pending` with their reasons.
+
+| row | figure | limit | tt | worst corner | status |
+|---|---|---|---|---|---|
+| thd_100k | thd.thd_db | at most -40 dB | not measured | not measured | open: the whole-circuit transient stops inside the standard-cell logic |
+| function_typ | bands.thd_worst_db | at most -40 dB | not measured | (tt only) | open, as thd_100k |
+| function_corners | from_enable.thd_db | at most -40 dB | not measured | not measured | open, as thd_100k |
+| supply_current | thd.idd_ua | at most 11 uA | not measured | (tt only) | open, as thd_100k |
+| f0_100k_typ | f0.err_100k_pct | at most 3% | 5.26% | (tt only) | open |
+| f0_20k | f0.err_20k_pct | at most 8% | 5.95% | 5.95% (tt) | met |
+| f0_50k | f0.err_50k_pct | at most 8% | 1.76% | 15.3% (slow_cold) | open: corners |
+| f0_100k | f0.err_100k_pct | at most 8% | 5.26% | 34.5% (slow_cold) | open: corners |
+| f0_20k_mismatch | f0.err_20k_pct, 10 samples | at most 10% | | 12.6% (sample 2) | open |
+| f0_50k_mismatch | f0.err_50k_pct, 10 samples | at most 10% | | 7.04% (sample 2) | met |
+| f0_100k_mismatch | f0.err_100k_pct, 10 samples | at most 10% | | 8.08% (sample 1) | met |
+| gain_100k | f0.gain_100k_db | -2 to +1 dB | -0.33 dB | -0.36 dB (fast_hot) | met |
+| lock_settle | lock.settle_us, 1.08 and 1.32 V | at most 100 us | 86.5 us | 86.5 us (tt and slow_cold, 1.08 V) | met |
+| lock_overshoot | lock.overshoot_pct | at most 20% | 3.31% | 3.35% (slow_cold) | met |
+| noise | noise.vrms_uv | at most 300 uVrms | 207 uV | 227 uV (fast_hot) | met (.noise estimate, switches held) |
+| noise_stretch | noise.vrms_uv | at most 200 uVrms | 207 uV | 227 uV (fast_hot) | stretch, missed |
+| replica_swap_charge | master_chop.swap_pct | at most 5% | 2.29% | 5.08% (fast_hot) | open (a row of our own) |
+| model_f0, model_thd_20k | model | at most 2%, -46 dB | | | open: model not built |
+| logic_bench, logic_reset | logic | 0 | | | open: not built |
+| flow_violations, flow_setup, flow_hold | flow | 0, at least 0 ns | | | open: not built |
+
+Block figures at typical, printed by the block benches while the blocks were designed (schematic):
+
+| figure | value | bench |
+|---|---|---|
+| section Q, each of the three | 1.977 | biquad |
+| section peak gain | -0.12 dB | biquad |
+| unit tail for f0 = 100 kHz, bench bias | 238 nA | biquad |
+| locked unit tail, 20 / 50 / 100 kHz | 26 / 84 / 218 nA | lock |
+| tail ripple, worst band | 1.49% peak to peak | lock |
+| X - VCM at the end of phi2, worst band | 3.1 mV | lock |
+| control logic supply current, running | 0.74 to 0.83 uA | control |
 
 ## Running it
 
@@ -72,6 +110,9 @@ The main job, the whole circuit at typical on the 100 kHz band (THD, gain and su
 held filter's f0 and gain on every band:
 
     make typical
+
+At present the f0 bench gives its figures and the thd bench then stops with ngspice's "timestep too
+small" inside the standard-cell logic (see `doc/failures.md`), so the command ends with an error.
 
 The tests, as CI runs them (netlist rebuilt from the RTL and compared, measurement tests, the logic
 testbench, then `signoff run` on every configuration in `signoff/`):
