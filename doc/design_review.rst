@@ -91,7 +91,7 @@ a row that is still in ``signoff/pending``.
      - blocks f0_20k at fast_hot
      - The case held in simulation (replica and bank alone, X held at VCM, fast_hot): 5.9 fC a
        swap against a 13.9 fC packet. A small stage now drives the mirror gate and holds the
-       mirror-side drain at VCM, so both drains stay at VCM. The residue is 2.3% at tt and 5.1% at
+       mirror-side drain at VCM, so both drains stay at VCM. The residue is 2.9% at tt and 5.4% at
        fast_hot.
      - ``master_chop`` row replica_swap_charge (open at fast_hot)
    * - S2

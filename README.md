@@ -70,19 +70,19 @@ tt is 1.2 V and 27 C, slow_cold is ss at 1.08 V and 0 C with wcs passives, fast_
 | function_typ | bands.thd_worst_db | at most -40 dB | not measured | (tt only) | open, as thd_100k |
 | function_corners | from_enable.thd_db | at most -40 dB | not measured | not measured | open, as thd_100k |
 | supply_current | thd.idd_ua | at most 11 uA | not measured | (tt only) | open, as thd_100k |
-| f0_100k_typ | f0.err_100k_pct | at most 3% | 5.26% | (tt only) | open |
-| f0_20k | f0.err_20k_pct | at most 8% | 5.95% | 5.95% (tt) | met |
-| f0_50k | f0.err_50k_pct | at most 8% | 1.76% | 15.3% (slow_cold) | open: corners |
-| f0_100k | f0.err_100k_pct | at most 8% | 5.26% | 34.5% (slow_cold) | open: corners |
-| f0_20k_mismatch | f0.err_20k_pct, 10 samples | at most 10% | | 12.6% (sample 2) | open |
-| f0_50k_mismatch | f0.err_50k_pct, 10 samples | at most 10% | | 7.04% (sample 2) | met |
-| f0_100k_mismatch | f0.err_100k_pct, 10 samples | at most 10% | | 8.08% (sample 1) | met |
-| gain_100k | f0.gain_100k_db | -2 to +1 dB | -0.33 dB | -0.36 dB (fast_hot) | met |
-| lock_settle | lock.settle_us, 1.08 and 1.32 V | at most 100 us | 86.5 us | 86.5 us (tt and slow_cold, 1.08 V) | met |
-| lock_overshoot | lock.overshoot_pct | at most 20% | 3.31% | 3.35% (slow_cold) | met |
+| f0_100k_typ | f0.err_100k_pct | at most 3% | 3.23% | (tt only) | open |
+| f0_20k | f0.err_20k_pct | at most 8% | 6.34% | 6.34% (tt) | met |
+| f0_50k | f0.err_50k_pct | at most 8% | 2.64% | 13.4% (slow_cold) | open: corners |
+| f0_100k | f0.err_100k_pct | at most 8% | 3.23% | 32.7% (slow_cold) | open: corners |
+| f0_20k_mismatch | f0.err_20k_pct, 10 samples | at most 10% | | 12.3% (sample 2) | open |
+| f0_50k_mismatch | f0.err_50k_pct, 10 samples | at most 10% | | 6.39% (sample 2) | met |
+| f0_100k_mismatch | f0.err_100k_pct, 10 samples | at most 10% | | 6.63% (sample 3) | met |
+| gain_100k | f0.gain_100k_db | -2 to +1 dB | -0.34 dB | -0.36 dB (fast_hot) | met |
+| lock_settle | lock.settle_us, 1.08 and 1.32 V | at most 100 us | 86.5 us | 87.5 us (tt 1.08 V, slow_cold 1.32 V) | met |
+| lock_overshoot | lock.overshoot_pct | at most 20% | 3.51% | 3.54% (slow_cold) | met |
 | noise | noise.vrms_uv | at most 300 uVrms | 207 uV | 227 uV (fast_hot) | met (.noise estimate, switches held) |
 | noise_stretch | noise.vrms_uv | at most 200 uVrms | 207 uV | 227 uV (fast_hot) | stretch, missed |
-| replica_swap_charge | master_chop.swap_pct | at most 5% | 2.29% | 5.08% (fast_hot) | open (a row of our own) |
+| replica_swap_charge | master_chop.swap_pct | at most 5% | 2.93% | 5.43% (fast_hot) | open (a row of our own) |
 | model_f0, model_thd_20k | model | at most 2%, -46 dB | | | open: model not built |
 | logic_bench, logic_reset | logic | 0 | | | open: not built |
 | flow_violations, flow_setup, flow_hold | flow | 0, at least 0 ns | | | open: not built |
@@ -91,11 +91,11 @@ Block figures at typical, printed by the block benches while the blocks were des
 
 | figure | value | bench |
 |---|---|---|
-| section Q, each of the three | 1.977 | biquad |
+| section Q, each of the three, bench bias | 1.977 | biquad |
 | section peak gain | -0.12 dB | biquad |
 | unit tail for f0 = 100 kHz, bench bias | 238 nA | biquad |
-| locked unit tail, 20 / 50 / 100 kHz | 26 / 84 / 218 nA | lock |
-| tail ripple, worst band | 1.49% peak to peak | lock |
+| locked unit tail, 20 / 50 / 100 kHz | 26 / 85 / 225 nA | lock |
+| tail ripple, worst band | 1.68% peak to peak | lock |
 | X - VCM at the end of phi2, worst band | 3.1 mV | lock |
 | control logic supply current, running | 0.74 to 0.83 uA | control |
 

@@ -16,13 +16,13 @@ from these figures.
 | whole circuit, 100 kHz band | trapezoidal, reltol 1e-3, itl4 100, trtol 20 | 3.7 | 30 us transient, wall time of `signoff sim` |
 
 In the whole circuit every edge of the logic and of the clock phases forces all of its devices (about
-1,800 MOS with the standard cells) through Newton iterations, so its cost is far more than the sum of its
+1,350 MOS with the standard cells) through Newton iterations, so its cost is far more than the sum of its
 parts. The held-filter benches therefore solve the filter as a separate circuit after the master's
 transient, which cut the noise bench from over 10 minutes to about 1.5.
 
 ## Bench lengths
 
-| bench | simulated | held to | wall time in the last full run (tt) |
+| bench | simulated | held to | wall time at tt, first full run in the working tree |
 |---|---|---|---|
 | thd | 250 us: lock, settling, then 10 periods at 100 kHz | 30 minutes | stopped after 114 s (see `signoff/pending`) |
 | bands | 750 us: 100 kHz to 200 us, 50 kHz to 450 us, then 20 kHz; 2 periods judged on each | 90 minutes | stopped after 159 s |
@@ -36,6 +36,7 @@ At 3.7 s per simulated us the three whole-circuit benches would take about 15, 4
 each corner. The plan's lengths (320 us, 1.7 ms and 650 us) would have taken 20, 105 and 40 minutes, so
 the windows were cut to the periods listed above.
 
-The last full `signoff run signoff/disgmc.toml` in the working tree took 24 minutes of wall time for the
-spec check (1,423 s), with 8 runs at a time. The whole-circuit benches stop early at present, so a run in
+The first full `signoff run signoff/disgmc.toml` in the working tree spent 1,423 s on the spec check,
+with 8 runs at a time. The last `.ci/run` on a clean clone took 27 minutes in all, 1,637 s of it in the
+spec check, after the replica's mirror had grown to 40 more devices. The whole-circuit benches stop early at present, so a run in
 which they complete will take about 50 minutes, bounded by the bands bench.

@@ -23,7 +23,7 @@ schematic at typical unless a corner is named.
 | The 100 kHz band had not settled 119 us after run, with Cint = 10 pF. | Mctl's gm/I falls from about 10 to 5 per volt between the 20 and 100 kHz bands, so the loop slows as the bias rises. | Cint is 2, 3 and 4 pF for the three bands, not 2, 5 and 10 pF. The 100 kHz band settles in about 85 us. |
 | The operating point failed on the 20 kHz band, with rhigh vmax warnings and a stalled transient. | With run low the loop nodes have no defined level, and Newton wanders. | `.nodeset` on X, vint, vctl and BIASP in every bench that holds the master. |
 | Mctl at 0.5/10 um put vint at 0.28 V, under the integrator's range. | Too little gate drive needed at that size. | Mctl is 0.4/15 um, and vint now sits at 0.32 to 0.59 V over the bands. |
-| f0 of the 100 kHz band came out 5.3% low at tt, with the locked unit tail 9% under the 238 nA that the filter needs, while the 20 kHz band came out 6% high. | The replica's load mirror was a single 0.5/2 um NMOS a side, with an Early voltage of only 2 to 4 V, and its gate driver's diode was a different device, sized for one current. The replica's own offset therefore moved with the band. | The replica's mirror is the filter cell's eight-segment stack, and the gate driver's diode is one more such stack at half a tail unit. f0 at tt is now 3.2% low on 100 kHz (first attempt on f0_100k_typ). |
+| f0 of the 100 kHz band came out 5.3% low at tt, with the locked unit tail 9% under the 238 nA that the filter needs, while the 20 kHz band came out 6% high. | The replica's load mirror was a single 0.5/2 um NMOS a side, with an Early voltage of only 2 to 4 V, and its gate driver's diode was a different device, sized for one current. The replica's own offset therefore moved with the band. | The replica's mirror is the filter cell's eight-segment stack, and the gate driver's diode is one more such stack at half a tail unit. f0 at tt is now 3.2% low on 100 kHz and 6.3% high on 20 kHz (first attempt on f0_100k_typ). |
 | The replica first copied the stand-in cell's input pair (0.5/2 um), while the filter cell had moved to 0.6/4 um. | The two blocks were sized side by side. | The replica's pair is the filter cell's (0.6/4 um, bulk on the tail). |
 
 ## Whole circuit
@@ -33,10 +33,10 @@ schematic at typical unless a corner is named.
 | The operating point of the whole circuit did not converge (gmin and source stepping both failed). | The loop's nodes float with run low, as in the master alone, and the logic adds many more unknowns. | The master's nodesets, on the nodes inside the top cell. |
 | Ramping every source up with the supply, to start from the trivial zero point, stopped at 0.32 us with "timestep too small" at EN. | The flip-flops pass through undefined states while the supply ramps. | Dropped. The supplies are on from the start and the nodesets give the operating point. |
 | Every transient with the standard-cell logic stops with "timestep too small" at a node on a clock edge (CLK or EN in the whole circuit, a stack node such as net12 inside a flip-flop when the sources are ideal). This is still open. | Not pinned down. It was reproduced with four sg13g2_dfrbpq_1 toggle flops alone. With `set ngdebug` every failure first reports a node as NaN, and the whole solution vector is NaN, so one Newton iterate of the PSP devices has gone to NaN. ngspice evaluates OSDI devices at the previous iterate and does not fall back to the last accepted point, so each shorter step starts from NaN again until the step vanishes. No NaN was found in DC sweeps of a single kit device, and the initial operating point hits the same NaN on its first direct attempt (gmin stepping rescues it). gmin has no effect on the OSDI devices. | None yet. Gear and trapezoidal integration, reltol 1e-3 and 1e-4, itl4 up to 500, trtol 1 to 20, gmin, rshunt, cshunt, 3 and 10 fF on every logic net, KLU and pivoting options, `noopiter`, a 5 ns and a 20 ns step limit, rshunt down to 1e5, and two other flop cells all fail within 200 us. Only 1 ns PWL clock edges with gear, reltol 1e-4 and trtol 1 ran 200 us clean, at about 1 s per simulated us for four flops; on the whole circuit that recipe fails at the operating point. The whole-circuit benches keep trapezoidal integration with `itl4=100 trtol=20`, which lasted longest, and their rows stay in `signoff/pending`. |
-| A first 20 us run of the whole circuit took 15 s per simulated us. | Each edge of the logic forces about 1,800 PSP devices through 5 to 20 Newton iterations, and gear with reltol 1e-4 took many short steps. | Trapezoidal integration with the options above cut it to 3.7 s per simulated us, and the whole-circuit benches were shortened to fit (see `doc/cpu_time.md`). |
+| A first 20 us run of the whole circuit took 15 s per simulated us. | Each edge of the logic forces about 1,350 PSP devices through 5 to 20 Newton iterations, and gear with reltol 1e-4 took many short steps. | Trapezoidal integration with the options above cut it to 3.7 s per simulated us, and the whole-circuit benches were shortened to fit (see `doc/cpu_time.md`). |
 
 ## Corners
 
 | failure | cause | fix |
 |---|---|---|
-| At slow_cold the 100 kHz band locks with a unit tail of 130 nA (218 nA at tt), and the held filter's f0 comes out 34.5% low. The 50 kHz band is 15.3% off. | Not analysed yet. The loop settles in 86.5 us, so it is stuck at a limit rather than slow: vint already reaches 0.59 V on this band at tt, near the top of the integrator's range. | Open: corners are not closed yet. |
+| At slow_cold the 100 kHz band locks with a unit tail of 130 nA (218 nA at tt), and the held filter's f0 comes out 34.5% low (32.7% after the replica change). The 50 kHz band is 15.3% off (13.4%). | Not analysed yet. The loop settles in 86.5 us, so it is stuck at a limit rather than slow: vint already reaches 0.59 V on this band at tt, near the top of the integrator's range. | Open: corners are not closed yet. |
