@@ -34,16 +34,8 @@ def output_thd(path, frequency, t_end, periods):
     return thd, fundamental, 20 * np.log10(fundamental / drive)
 
 
-def thd(arguments):
-    value, fundamental, gain = output_thd(run_folder() / "thd.dat", arguments.frequency, arguments.t_end,
-                                          arguments.periods)
-    say("thd_db", value)
-    say("fundamental_mv", fundamental * 1e3)
-    say("gain_db", gain)
-
-
-def from_enable(arguments):
-    value, fundamental, gain = output_thd(run_folder() / "from_enable.dat", arguments.frequency,
+def spectrum(arguments):
+    value, fundamental, gain = output_thd(run_folder() / f"{arguments.bench}.dat", arguments.frequency,
                                           arguments.t_end, arguments.periods)
     say("thd_db", value)
     say("fundamental_mv", fundamental * 1e3)
@@ -121,7 +113,7 @@ def main(argv=None):
     command.add_argument("--half", type=float, default=0.6, help="phi2 threshold, V")
     arguments = parser.parse_args(argv)
     try:
-        {"thd": thd, "from_enable": from_enable, "bands": bands, "f0": f0, "lock": lock}[arguments.bench](arguments)
+        {"thd": spectrum, "from_enable": spectrum, "bands": bands, "f0": f0, "lock": lock}[arguments.bench](arguments)
     except (MeasureError, KeyError, ValueError) as error:
         print(f"measure.post {arguments.bench}: {error}", file=sys.stderr)
         return 1

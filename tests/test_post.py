@@ -1,0 +1,94 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import post
+
+
+def write_columns(path, time, *vectors):
+    with open(path, "w") as out:
+        for index, t in enumerate(time):
+            out.write(" ".join(f"{t:.12e} {vector[index]:.12e}" for vector in vectors) + "\n")
+
+
+@pytest.fixture
+def run_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+def figures(text):
+    pairs = (line.split(" = ") for line in text.strip().splitlines())
+    return {name: float(value) for name, value in pairs}
+
+
+def test_thd_figures(run_folder, capsys):
+    time = np.linspace(0, 100e-6, 40001)
+    drive = 0.45 + 0.02 * np.sign(np.sin(2 * np.pi * 1e5 * time + 1e-9))
+    out = 0.45 + 0.0127 * np.sin(2 * np.pi * 1e5 * time) + 0.000127 * np.sin(2 * np.pi * 3e5 * time)
+    write_columns(run_folder / "thd.dat", time, out, drive)
+    assert post.main(["thd", "--frequency", "1e5", "--t-end", "100e-6", "--periods", "10"]) == 0
+    result = figures(capsys.readouterr().out)
+    assert result["thd_db"] == pytest.approx(-40, abs=0.1)
+    assert result["fundamental_mv"] == pytest.approx(12.7, rel=0.002)
+    # half the square wave's fundamental: -6 dB
+    assert result["gain_db"] == pytest.approx(20 * math.log10(12.7 / (80 / math.pi)), abs=0.05)
+
+
+def test_bands_worst_in_both_orders(run_folder, capsys):
+    time = np.linspace(0, 300e-6, 120001)
+    first = 0.01 * np.sin(2 * np.pi * 1e5 * time) + 1e-4 * np.sin(2 * np.pi * 2e5 * time)
+    second = 0.01 * np.sin(2 * np.pi * 5e4 * time) + 1e-3 * np.sin(2 * np.pi * 1e5 * time)
+    out = np.where(time < 100e-6, first, second)
+    write_columns(run_folder / "bands.dat", time, out, out)
+    assert post.main(["bands", "--segments", "100k:100e-6", "50k:300e-6", "--periods", "5"]) == 0
+    forward = figures(capsys.readouterr().out)
+    assert forward["thd_worst_db"] == pytest.approx(-20, abs=0.2)
+    assert post.main(["bands", "--segments", "50k:300e-6", "100k:100e-6", "--periods", "5"]) == 0
+    backward = figures(capsys.readouterr().out)
+    assert backward["thd_worst_db"] == forward["thd_worst_db"]
+    assert forward["thd_100k_db"] == pytest.approx(-40, abs=0.2)
+
+
+def test_f0_figures(run_folder, capsys):
+    frequency = np.logspace(3, 6, 1201)
+    for band, centre in (("20k", 21e3), ("50k", 50e3), ("100k", 95e3)):
+        s = 2j * np.pi * frequency
+        omega = 2 * np.pi * centre
+        response = abs((omega / 2) * s / (s * s + (omega / 2) * s + omega * omega)) ** 3
+        write_columns(run_folder / f"f0_{band}.dat", frequency, response)
+    assert post.main(["f0"]) == 0
+    result = figures(capsys.readouterr().out)
+    assert result["err_20k_pct"] == pytest.approx(5, abs=0.1)
+    assert result["err_50k_pct"] == pytest.approx(0, abs=0.1)
+    assert result["err_100k_pct"] == pytest.approx(5, abs=0.1)
+    assert result["gain_100k_db"] == pytest.approx(0, abs=0.01)
+
+
+def test_lock_figures(run_folder, capsys):
+    # bias settles as exp(-t/tau) from run, steps up 5% at 100 us; phi2 is a 1 MHz square wave
+    time = np.linspace(0, 150e-6, 150001)
+    tau = 6e-6
+    settled = 200e-9 * (1 - 0.5 * np.exp(-np.clip(time - 2e-6, 0, None) / tau))
+    stepped = np.where(time < 100e-6, settled, settled * (1 + 0.05 * (1 - np.exp(-(time - 100e-6) / tau))))
+    phase = np.where(np.sin(2 * np.pi * 1e6 * time) < 0, 1.2, 0.0)
+    error = np.full_like(time, -1e-3)
+    for band in ("20k", "50k", "100k"):
+        write_columns(run_folder / f"lock_{band}.dat", time, stepped, error, phase)
+    assert post.main(["lock", "--t-run", "2e-6", "--t-step", "100e-6"]) == 0
+    result = figures(capsys.readouterr().out)
+    assert result["settle_us"] == pytest.approx(tau * math.log(50) * 1e6, abs=1.5)
+    assert result["overshoot_pct"] == pytest.approx(0, abs=0.5)
+    assert result["x_err_mv"] == pytest.approx(1.0, rel=0.01)
+    assert result["iu_100k_na"] == pytest.approx(200, rel=0.01)
+
+
+def test_missing_file_fails(run_folder, capsys):
+    assert post.main(["thd", "--frequency", "1e5", "--t-end", "1e-4"]) == 1
+    assert "no such file" in capsys.readouterr().err
+
+
+def test_garbled_file_fails(run_folder):
+    (run_folder / "from_enable.dat").write_text(" 0 0.45 0\n 1e-6 0.46\n")
+    assert post.main(["from_enable", "--frequency", "2e4", "--t-end", "1e-6"]) == 1
