@@ -11,6 +11,7 @@ schematic at typical unless a corner is named.
 | Long mirror stacks (16 um and more in all) put the mirror pole at 1 to 4 MHz, under 60 f0 on the 100 kHz band. | The stack's gate area grows with its length while gm stays fixed. | 6 um in all, in eight segments: the pole is at 7.7 MHz, 77 f0. |
 | The mirror ratio came out at 0.75, BP and LP sat 20 to 50 mV off VCM and C read 3% high. | One internal node of the stack had the same name as d1, which shorted a diode segment. | Unique node names in the stack (md1 to md7, mo1 to mo7). |
 | The capacitor correction for node loads was wrong by the same error. | It was sized from the loads of the broken cell. | Loads measured again on the corrected cell. C now reads 4.984 pF. |
+| The gm cell's DC gain is 43.5 dB on the 100 kHz band (49.7 dB on 20 kHz), under the plan's 48 dB. | The PMOS pair's output conductance alone caps the gain near 52 dB, and the NMOS stack adds about 6.5 nS. | Open against the plan, not against a row: the section damping error is +1.2% and the section Q reads 1.977. |
 | .noise stopped with "no data saved". | A `save` list came before the noise analysis. | The noise analysis runs before any save list. |
 | The first held-filter benches (f0, noise) ran past their 10-minute limit. | The held copy of the filter sat in the same circuit as the master, so its 342 devices were solved at every one of the master's clock-edge time points. | The held filter is a circuit of its own (`benches/held_deck.sh` writes it from the run's own models and cells), loaded after the master's transient. |
 
@@ -24,9 +25,14 @@ schematic at typical unless a corner is named.
 | The operating point failed on the 20 kHz band, with rhigh vmax warnings and a stalled transient. | With run low the loop nodes have no defined level, and Newton wanders. | `.nodeset` on X, vint, vctl and BIASP in every bench that holds the master. |
 | Mctl at 0.5/10 um put vint at 0.28 V, under the integrator's range. | Too little gate drive needed at that size. | Mctl is 0.4/15 um, and vint now sits at 0.32 to 0.59 V over the bands. |
 | f0 of the 100 kHz band came out 5.3% low at tt, with the locked unit tail 9% under the 238 nA that the filter needs, while the 20 kHz band came out 6% high. | The replica's load mirror was a single 0.5/2 um NMOS a side, with an Early voltage of only 2 to 4 V, and its gate driver's diode was a different device, sized for one current. The replica's own offset therefore moved with the band. | The replica's mirror is the filter cell's eight-segment stack, and the gate driver's diode is one more such stack at half a tail unit. f0 at tt is now 3.2% low on 100 kHz and 6.3% high on 20 kHz (first attempt on f0_100k_typ). |
+| The preset lifts the 20 kHz unit tail to about twice its final value before the loop settles. | The integrator's output stage fights the preset diode while PRESET is high. A larger rhigh in the preset branch barely moved it. | Open. The 20 kHz band still settles in about 30 us. |
 | The replica first copied the stand-in cell's input pair (0.5/2 um), while the filter cell had moved to 0.6/4 um. | The two blocks were sized side by side. | The replica's pair is the filter cell's (0.6/4 um, bulk on the tail). |
 
 ## Whole circuit
+
+The control logic draws 0.74 to 0.83 uA while running (`benches/control.sp`, tt), above the plan's
+0.5 uA for clocks and logic, most likely in the clock inverters of its 18 flip-flops during the 5 ns
+edges. A clock buffer at the CLK input was not tried.
 
 | failure | cause | fix |
 |---|---|---|
