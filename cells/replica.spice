@@ -67,8 +67,9 @@ xco4_p x chop drain_a vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u p
 
 * mirror gate driver
 * The mirror-side drain is held at vcm by this stage in place of a diode, so both drains
-* stay at vcm and a chop swap moves no charge into x. Its diode is one mirror stack at
-* half a tail unit, as each mirror stack carries, so sense balances at vcm on every band.
+* stay at vcm and a chop swap moves little charge into x. Its diode is one mirror stack at
+* half a tail unit, as each mirror stack carries. The stage has little gain, so sense still
+* sits 10 to 18 mV under vcm (master_chop, tt and fast_hot).
 xatail amp_tail biasp vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xasense vss sense amp_tail amp_tail sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xavcm mirror vcm amp_tail amp_tail sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -27,7 +27,8 @@ a row that is still in ``signoff/pending``.
      - With Cint fixed, the loop's unity gain grows with Cc to 70 to 100 kHz on the 100 kHz band,
        against a smoothing pole of 75 kHz at slow_cold. Phase margin 18 to 44 degrees.
      - blocks lock_overshoot
-     - Cint switched with the bank (2, 5, 10 pF), smoothing pole at least 100 kHz at slow_cold,
+     - Cint switched with the bank (2, 3 and 4 pF in the circuit, since Mctl's gm/I falls on the
+       upper bands), smoothing pole at least 100 kHz at slow_cold,
        four-unit bias diode with at most 2 pF on BIASP.
      - lock ``overshoot_pct``, every band
    * - R3
@@ -77,7 +78,7 @@ a row that is still in ``signoff/pending``.
      - The whole circuit with standard-cell logic costs about 1.3 s per simulated microsecond, and
        the bands bench alone exceeded 30 minutes.
      - bands bench fails as written
-     - Master-only benches for f0, lock and noise; bands gets 60 minutes. The whole circuit's CPU
+     - Master-only benches for f0, lock and noise; bands gets 90 minutes. The whole circuit's CPU
        time was measured and the bench table replanned.
      - ``doc/cpu_time.md``
    * - R11
