@@ -28,7 +28,7 @@ xprobe probe_in vcm probe_out biasp vdd vss gm_cell
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save in out xdut.n1 xdut.n2 vprobe_out#branch xdut.x3.xdamping.tail vdd
+save in out xdut.n1 xdut.n2 vprobe_out#branch xdut.x3.xsection.xdamping.tail vdd
 
 * search for the unit tail current that centres the cascade on 100 kHz
 let iunit = 0.25e-6
@@ -106,7 +106,7 @@ print gm_u_us c_eff_pf
 
 * headroom of the unit tail in the last section's damping cell
 op
-let vsd_tail_mv = (v(vdd) - v(xdut.x3.xdamping.tail))*1e3
+let vsd_tail_mv = (v(vdd) - v(xdut.x3.xsection.xdamping.tail))*1e3
 print vsd_tail_mv
 .endc
 .end

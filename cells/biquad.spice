@@ -1,6 +1,6 @@
 * biquad: two-integrator Gm-C band-pass section, Q = 2, unity gain at f0
 
-.subckt biquad in out vcm biasp vdd vss
+.subckt biquad in out vcm biasp vdd vss params: bp_side=57.33u
 * input, 1 unit
 xinput in vcm out biasp vdd vss gm_cell
 
@@ -17,7 +17,7 @@ xfeedback2 vcm lp out biasp vdd vss gm_cell
 
 * integrating capacitors
 * 4.939 pF drawn: 5 pF less 39 fF of cell load and 22 fF of wire on the band-pass node
-xcbp out vss cap_cmim w=57.33u l=57.33u
+xcbp out vss cap_cmim w={bp_side} l={bp_side}
 * 4.979 pF drawn: 5 pF less 19 fF of cell load and 2 fF of wire on the low-pass node
 xclp lp vss cap_cmim w=57.56u l=57.56u
 
@@ -28,29 +28,8 @@ cwire_lp lp vss 2f
 .ends biquad
 
 * Last section: the band-pass capacitor is also less the 2 pF that OUT drives, and its node
-* carries no following input gate.
+* carries no following input gate. 2.960 pF drawn: 5 pF less 2 pF of output load, 30 fF of cell
+* load and 10 fF of wire.
 .subckt biquad_out in out vcm biasp vdd vss
-* input, 1 unit
-xinput in vcm out biasp vdd vss gm_cell
-
-* damping, 1 unit
-xdamping vcm out out biasp vdd vss gm_cell
-
-* integrator BP to LP, 2 units
-xforward1 out vcm lp biasp vdd vss gm_cell
-xforward2 out vcm lp biasp vdd vss gm_cell
-
-* integrator LP to BP, inverting, 2 units
-xfeedback1 vcm lp out biasp vdd vss gm_cell
-xfeedback2 vcm lp out biasp vdd vss gm_cell
-
-* integrating capacitors
-* 2.960 pF drawn: 5 pF less 2 pF of output load, 30 fF of cell load and 10 fF of wire
-xcbp out vss cap_cmim w=44.37u l=44.37u
-xclp lp vss cap_cmim w=57.56u l=57.56u
-
-* wire load estimate
-cwire_in in vss 10f
-cwire_out out vss 10f
-cwire_lp lp vss 2f
+xsection in out vcm biasp vdd vss biquad bp_side=44.37u
 .ends biquad_out

@@ -13,7 +13,7 @@ import numpy as np
 
 from .data import MeasureError, read_wrdata
 from .response import error_pct, peak
-from .settling import overshoot_pct, period_means, ripple_pct, settle_time, worst
+from .settling import overshoot_pct, peak_pct, period_means, ripple_pct, settle_time, settled_final, worst
 from .spectrum import harmonics, thd_db
 
 BANDS = {"20k": 20e3, "50k": 50e3, "100k": 100e3}
@@ -55,6 +55,12 @@ def bands(arguments):
 
 
 def f0(arguments):
+    # The filter was held at the mean of each band's last periods, so a band whose record still
+    # moves there gives no figure.
+    for band in BANDS:
+        time, (current,) = read_wrdata(run_folder() / f"f0_tail_{band}.dat", 1)
+        _, means = period_means(time, current, arguments.period, arguments.t_run, time[-1])
+        say(f"iu_{band}_na", settled_final(means, arguments.settled_periods) * 1e9)
     for band, nominal in BANDS.items():
         path = run_folder() / f"f0_{band}.dat"
         frequency, (magnitude,) = read_wrdata(path, 1)
@@ -66,16 +72,17 @@ def f0(arguments):
 
 
 def lock(arguments):
-    settles, overshoots, ripples, errors = {}, {}, {}, {}
+    settles, peaks, overshoots, ripples, errors = {}, {}, {}, {}, {}
+    period = arguments.period
     for band in BANDS:
         time, (current, x_error, phase) = read_wrdata(run_folder() / f"lock_{band}.dat", 3)
-        period = arguments.period
         before = arguments.t_step - 10 * period
         centres, means = period_means(time, current, period, arguments.t_run, arguments.t_step)
-        locked = float(np.mean(means[-10:]))
+        locked = settled_final(means, arguments.settled_periods)
         settles[band] = (settle_time(centres, means, 0.01, final=locked) - arguments.t_run) * 1e6
-        after_centres, after_means = period_means(time, current, period, arguments.t_step, time[-1])
-        final = float(np.mean(after_means[-10:]))
+        peaks[band] = peak_pct(means, locked)
+        _, after_means = period_means(time, current, period, arguments.t_step, time[-1])
+        final = settled_final(after_means, arguments.settled_periods)
         overshoots[band] = overshoot_pct(after_means, locked, final)
         ripples[band] = ripple_pct(time, current, before, arguments.t_step)
         falling = np.nonzero((phase[:-1] > arguments.half) & (phase[1:] <= arguments.half))[0]
@@ -84,6 +91,7 @@ def lock(arguments):
             raise MeasureError(f"lock_{band}: no falling edge of phi2 before the step")
         errors[band] = float(np.max(np.abs(x_error[falling]))) * 1e3
         say(f"settle_{band}_us", settles[band])
+        say(f"peak_{band}_pct", peaks[band])
         say(f"overshoot_{band}_pct", overshoots[band])
         say(f"ripple_{band}_pct", ripples[band])
         say(f"x_err_{band}_mv", errors[band])
@@ -105,12 +113,16 @@ def main(argv=None):
     command = commands.add_parser("bands")
     command.add_argument("--segments", nargs="+", required=True, help="BAND:T_END, for example 100k:600e-6")
     command.add_argument("--periods", type=int, default=10)
-    commands.add_parser("f0")
+    command = commands.add_parser("f0")
+    command.add_argument("--t-run", type=float, required=True, help="time at which run rises")
+    command.add_argument("--period", type=float, default=1e-6)
+    command.add_argument("--settled-periods", type=int, default=20)
     command = commands.add_parser("lock")
     command.add_argument("--t-run", type=float, required=True, help="time at which run rises")
     command.add_argument("--t-step", type=float, required=True, help="time of the clock step")
     command.add_argument("--period", type=float, default=1e-6)
     command.add_argument("--half", type=float, default=0.6, help="phi2 threshold, V")
+    command.add_argument("--settled-periods", type=int, default=20)
     arguments = parser.parse_args(argv)
     try:
         {"thd": spectrum, "from_enable": spectrum, "bands": bands, "f0": f0, "lock": lock}[arguments.bench](arguments)

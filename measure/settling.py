@@ -22,6 +22,33 @@ def period_means(time, value, period, t_start, t_end):
     return 0.5 * (edges[1:] + edges[:-1]), np.diff(at_edges) / period
 
 
+def settled_final(means, periods=20, tolerance=0.002):
+    """Mean of the last `periods` means, provided they moved less than `tolerance` of it.
+
+    A record that is still moving has no final value, so the bench prints no figure.
+    """
+    means = np.asarray(means, dtype=float)
+    if len(means) < periods:
+        raise MeasureError(f"record shorter than {periods} periods")
+    last = means[-periods:]
+    final = float(np.mean(last))
+    if final == 0 or not np.isfinite(final):
+        raise MeasureError("final value is zero or not finite")
+    moved = (np.max(last) - np.min(last)) / abs(final)
+    if moved >= tolerance:
+        raise MeasureError(f"not settled: moved {moved * 100:.3g}% over the last {periods} periods")
+    return final
+
+
+def peak_pct(means, final):
+    """Largest excursion of the means beyond the final value, in percent of it, either sign."""
+    means = np.asarray(means, dtype=float)
+    if len(means) == 0 or final == 0:
+        raise MeasureError("no means or zero final value")
+    excursion = (means - final) / abs(final) * 100
+    return float(excursion[np.argmax(np.abs(excursion))])
+
+
 def settle_time(times, means, tolerance, final=None):
     """First time after which every mean stays within tolerance of the final value (the last mean)."""
     means = np.asarray(means, dtype=float)

@@ -6,7 +6,8 @@ import pytest
 
 from measure.data import MeasureError, read_wrdata
 from measure.response import error_pct, peak
-from measure.settling import overshoot_pct, period_means, ripple_pct, settle_time, worst
+from measure.settling import (overshoot_pct, peak_pct, period_means, ripple_pct, settle_time,
+                              settled_final, worst)
 from measure.spectrum import harmonics, thd_db
 
 CASES = Path(__file__).parent / "cases"
@@ -117,6 +118,40 @@ def test_unsettled_record_fails():
     centres, means = period_means(time, 1 - np.exp(-time / 20e-6), 1e-6, 0, 10e-6)
     with pytest.raises(MeasureError):
         settle_time(centres, means, 0.001, final=1.0)
+
+
+def test_settled_final_is_the_mean_of_the_last_periods():
+    means = np.concatenate((np.linspace(1.0, 2.0, 30), np.full(20, 2.0)))
+    means[-20:] += np.tile([1e-3, -1e-3], 10)
+    assert settled_final(means) == pytest.approx(2.0, rel=1e-9)
+    assert settled_final(0.5 * means) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_moving_record_fails():
+    # 0.29% over the last 20 periods, rising or falling, is still moving.
+    rising = 1.0 + np.linspace(0, 0.006, 40)
+    with pytest.raises(MeasureError):
+        settled_final(rising)
+    with pytest.raises(MeasureError):
+        settled_final(rising[::-1])
+    # 0.1% passes
+    assert settled_final(1.0 + np.linspace(0, 0.001, 40)) == pytest.approx(1.00075, rel=1e-4)
+
+
+def test_short_or_empty_record_fails():
+    with pytest.raises(MeasureError):
+        settled_final(np.ones(19))
+    with pytest.raises(MeasureError):
+        settled_final(np.zeros(25))
+    with pytest.raises(MeasureError):
+        settled_final(np.full(25, np.nan))
+
+
+def test_peak_in_both_signs():
+    assert peak_pct([1.0, 2.0, 1.5, 1.0], 1.0) == pytest.approx(100)
+    assert peak_pct([1.0, 0.25, 0.9, 1.0], 1.0) == pytest.approx(-75)
+    assert peak_pct([1.0, 0.25, 2.0, 1.0], 1.0) == pytest.approx(100)
+    assert peak_pct([1.0, 2.0, 0.25, 1.0], 1.0) == pytest.approx(100)
 
 
 def test_overshoot_of_known_response():

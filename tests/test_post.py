@@ -58,8 +58,15 @@ def test_f0_figures(run_folder, capsys):
         omega = 2 * np.pi * centre
         response = abs((omega / 2) * s / (s * s + (omega / 2) * s + omega * omega)) ** 3
         write_columns(run_folder / f"f0_{band}.dat", frequency, response)
-    assert post.main(["f0"]) == 0
+    # each band's tail settles from half its final value in a few us
+    time = np.linspace(0, 60e-6, 30001)
+    for band, final in (("20k", 20e-9), ("50k", 60e-9), ("100k", 200e-9)):
+        write_columns(run_folder / f"f0_tail_{band}.dat", time, final * (1 - 0.5 * np.exp(-time / 3e-6)))
+    assert post.main(["f0", "--t-run", "2e-6"]) == 0
     result = figures(capsys.readouterr().out)
+    assert result["iu_20k_na"] == pytest.approx(20, rel=0.002)
+    assert result["iu_50k_na"] == pytest.approx(60, rel=0.002)
+    assert result["iu_100k_na"] == pytest.approx(200, rel=0.002)
     assert result["err_20k_pct"] == pytest.approx(5, abs=0.1)
     assert result["err_50k_pct"] == pytest.approx(0, abs=0.1)
     assert result["err_100k_pct"] == pytest.approx(5, abs=0.1)
@@ -82,6 +89,31 @@ def test_lock_figures(run_folder, capsys):
     assert result["overshoot_pct"] == pytest.approx(0, abs=0.5)
     assert result["x_err_mv"] == pytest.approx(1.0, rel=0.01)
     assert result["iu_100k_na"] == pytest.approx(200, rel=0.01)
+    # the tail starts at half its final value: the first period's mean is 46% low
+    assert result["peak_100k_pct"] == pytest.approx(-50 * tau / 1e-6 * (1 - math.exp(-1e-6 / tau)), abs=0.5)
+
+
+def test_f0_of_moving_tail_fails(run_folder, capsys):
+    frequency = np.logspace(3, 6, 101)
+    for band in ("20k", "50k", "100k"):
+        write_columns(run_folder / f"f0_{band}.dat", frequency, frequency / (1 + (frequency / 5e4) ** 2))
+    # a 20 us tail is still moving 40 us after run; the settled bands do not hide it
+    time = np.linspace(0, 60e-6, 6001)
+    for band, tau in (("20k", 3e-6), ("50k", 20e-6), ("100k", 3e-6)):
+        write_columns(run_folder / f"f0_tail_{band}.dat", time, 100e-9 * (1 - 0.5 * np.exp(-time / tau)))
+    assert post.main(["f0", "--t-run", "2e-6"]) == 1
+    assert "not settled" in capsys.readouterr().err
+
+
+def test_lock_of_moving_tail_fails(run_folder, capsys):
+    # a 20 us tail has not settled 98 us after run: the record gives no figure
+    time = np.linspace(0, 150e-6, 15001)
+    current = 200e-9 * (1 - 0.5 * np.exp(-time / 20e-6))
+    phase = np.where(np.sin(2 * np.pi * 1e6 * time) < 0, 1.2, 0.0)
+    for band in ("20k", "50k", "100k"):
+        write_columns(run_folder / f"lock_{band}.dat", time, current, np.zeros_like(time), phase)
+    assert post.main(["lock", "--t-run", "2e-6", "--t-step", "100e-6"]) == 1
+    assert "not settled" in capsys.readouterr().err
 
 
 def test_missing_file_fails(run_folder, capsys):
