@@ -1,7 +1,7 @@
 * gm_cell: PMOS-input five-transistor OTA, one tail unit
 .subckt gm_cell inp inn out biasp vdd vss
 * tail unit: fixed, copied 1:1 by the bias diode and the replica
-xtail tail biasp vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtail tail biasp vdd vdd sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * input pair: W/L 0.15 gives 1.57 uS at 0.24 uA tail (VL 150 mV), 4u long for output resistance
 * Bulk goes to the tail, which keeps VSG and the tail headroom at 1.08 V.

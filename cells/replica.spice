@@ -12,7 +12,7 @@ xci4_n vref chop_n gate_b vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.2
 xci4_p vref chop gate_b vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 
 * unit 1, device sizes as in gm_cell
-xtail1 tail1 biasp vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtail1 tail1 biasp vdd vdd sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xinp1 drain_a gate_a tail1 tail1 sg13_lv_pmos w=0.6u l=4u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xinn1 drain_b gate_b tail1 tail1 sg13_lv_pmos w=0.6u l=4u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * load mirror stacks as in gm_cell, for the same output resistance
@@ -34,7 +34,7 @@ xmo17 xmo1_6 mirror xmo1_7 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p 
 xmo18 xmo1_7 mirror vss vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * unit 2, device sizes as in gm_cell
-xtail2 tail2 biasp vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtail2 tail2 biasp vdd vdd sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xinp2 drain_a gate_a tail2 tail2 sg13_lv_pmos w=0.6u l=4u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xinn2 drain_b gate_b tail2 tail2 sg13_lv_pmos w=0.6u l=4u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * load mirror stacks as in gm_cell
@@ -65,24 +65,34 @@ xco3_p sense chop drain_b vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.8
 xco4_n x chop_n drain_a vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xco4_p x chop drain_a vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 
-* mirror gate driver
-* The mirror-side drain is held at vcm by this stage in place of a diode, so both drains
-* stay at vcm and a chop swap moves little charge into x. Its diode is one mirror stack at
-* half a tail unit, as each mirror stack carries. The stage has little gain, so sense still
-* sits 10 to 18 mV under vcm (master_chop, tt and fast_hot).
-xatail amp_tail biasp vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xasense vss sense amp_tail amp_tail sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xavcm mirror vcm amp_tail amp_tail sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xadiode mirror mirror xadiode_1 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xadiode2 xadiode_1 mirror xadiode_2 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xadiode3 xadiode_2 mirror xadiode_3 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xadiode4 xadiode_3 mirror xadiode_4 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xadiode5 xadiode_4 mirror xadiode_5 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xadiode6 xadiode_5 mirror xadiode_6 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xadiode7 xadiode_6 mirror xadiode_7 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xadiode8 xadiode_7 mirror vss vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* sense cap sets the dominant pole of the gate loop
-xcsense sense vss cap_cmim w=8u l=8u
+* mirror gate driver: five-transistor OTA that holds the mirror-side drain at vcm
+* Its load stacks carry half a tail unit each, as every replica mirror stack does, so the
+* balanced OTA output already sits at the mirror gate voltage and its systematic offset is small.
+xatail amp_tail biasp vdd vdd sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xasense amp_diode sense amp_tail amp_tail sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xavcm mirror vcm amp_tail amp_tail sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xadiode amp_diode amp_diode xadiode_1 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xadiode2 xadiode_1 amp_diode xadiode_2 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xadiode3 xadiode_2 amp_diode xadiode_3 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xadiode4 xadiode_3 amp_diode xadiode_4 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xadiode5 xadiode_4 amp_diode xadiode_5 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xadiode6 xadiode_5 amp_diode xadiode_6 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xadiode7 xadiode_6 amp_diode xadiode_7 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xadiode8 xadiode_7 amp_diode vss vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xaout mirror amp_diode xaout_1 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xaout2 xaout_1 amp_diode xaout_2 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xaout3 xaout_2 amp_diode xaout_3 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xaout4 xaout_3 amp_diode xaout_4 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xaout5 xaout_4 amp_diode xaout_5 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xaout6 xaout_5 amp_diode xaout_6 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xaout7 xaout_6 amp_diode xaout_7 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xaout8 xaout_7 amp_diode vss vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* Miller compensation of the gate loop, whose two poles (sense and mirror) are both high impedance
+* The rhigh in series moves the Miller zero into the left half plane on the 20 kHz band. A longer
+* one leaves the 100 kHz band's loop gain flat near its crossing, so it is kept short.
+xcmiller sense comp cap_cmim w=20u l=20u
+xnull comp mirror vss rhigh w=0.5u l=300u
 
 * wire load estimate
 cw_gate_a gate_a vss 2f
@@ -94,4 +104,6 @@ cw_drain_b drain_b vss 2f
 cw_mirror mirror vss 2f
 cw_sense sense vss 2f
 cw_amp_tail amp_tail vss 1f
+cw_amp_diode amp_diode vss 1f
+cw_comp comp vss 1f
 .ends replica
