@@ -1,14 +1,20 @@
 master_chop: replica chop-swap charge against the 20 kHz packet, X held at VCM
-.param vbp_ov=0.32
+
+* VREF - VCM as in master_sources.inc; the 20 kHz packet is Cc = 2 x 0.314 pF times it
+.param dv=0.022
 
 vdd vdd 0 {vdd}
-vbp biasp 0 {vdd-vbp_ov}
-vref vref 0 0.475
+vref vref 0 {0.45+dv}
 vcm vcm 0 0.45
 
-* clock and chop through 1 kOhm, 5 ns edges
-vclk clk_src 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
-rclk clk_src clk 1k
+* BIASP at the 20 kHz point: the typical lock current (26 nA a unit) into a diode of four tail units
+ibias biasp 0 104n
+xdiode1 biasp biasp vdd vdd sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdiode2 biasp biasp vdd vdd sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdiode3 biasp biasp vdd vdd sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdiode4 biasp biasp vdd vdd sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* chop at half the 1 MHz clock, through 1 kOhm, 5 ns edges
 vchop chop_src 0 pulse(0 {vdd} 0.501u 5n 5n 995n 2u)
 vchopn chop_n_src 0 pulse({vdd} 0 0.501u 5n 5n 995n 2u)
 rchop chop_src chop 1k
@@ -16,10 +22,7 @@ rchopn chop_n_src chop_n 1k
 vhi hi 0 {vdd}
 vlo lo 0 0
 
-* bank alone, chopped replica and held-chop replicas, each into its own x held at vcm
-xclock clk hi phi1 phi1_n phi2 phi2_n vdd 0 nonoverlap
-xbank vref vcm x_bank phi1 phi1_n phi2 phi2_n lo hi lo hi vdd 0 sc_bank
-vx_bank x_bank 0 0.45
+* chopped replica and one replica held in each chop state, each into its own X held at VCM
 xchopped vref vcm x_chopped biasp chop chop_n vdd 0 replica
 vx_chopped x_chopped 0 0.45
 xheld1 vref vcm x_held1 biasp hi lo vdd 0 replica
@@ -30,20 +33,27 @@ vx_held2 x_held2 0 0.45
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save i(vx_bank) i(vx_chopped) i(vx_held1) i(vx_held2) v(xchopped.sense)
+save i(vx_chopped) i(vx_held1) i(vx_held2) v(xchopped.sense) v(xheld1.sense) v(xheld2.sense)
 tran 10n 24u
-meas tran i_bank avg i(vx_bank) from=4u to=24u
+
+* ten chop periods after the gate loop has settled
 meas tran i_chopped avg i(vx_chopped) from=4u to=24u
 meas tran i_held1 avg i(vx_held1) from=4u to=24u
 meas tran i_held2 avg i(vx_held2) from=4u to=24u
 meas tran v_sense avg v(xchopped.sense) from=4u to=24u
-let sc_fc = -i_bank*1e-6*1e15
+meas tran v_sense1 avg v(xheld1.sense) from=4u to=24u
+meas tran v_sense2 avg v(xheld2.sense) from=4u to=24u
+
+* charge per clock cycle (1 us) against Cc = 2 x 0.314 pF times VREF - VCM
+let packet_fc = 2*0.314e-12*(@vref[dc] - @vcm[dc])*1e15
 let swap_fc = ((i_held1 + i_held2)/2 - i_chopped)*1e-6*1e15
-let swap_pct = 100*abs(swap_fc/sc_fc)
+let swap_pct = 100*abs(swap_fc)/packet_fc
 let sense_mv = (v_sense - 0.45)*1e3
-echo "sc_fc = $&sc_fc"
+let sense_held_mv = max(abs(v_sense1 - 0.45), abs(v_sense2 - 0.45))*1e3
+echo "packet_fc = $&packet_fc"
 echo "swap_fc = $&swap_fc"
 echo "swap_pct = $&swap_pct"
 echo "sense_mv = $&sense_mv"
+echo "sense_held_mv = $&sense_held_mv"
 .endc
 .end

@@ -55,6 +55,13 @@ xmo26 xmo2_5 mirror xmo2_6 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p 
 xmo27 xmo2_6 mirror xmo2_7 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmo28 xmo2_7 mirror vss vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
+* drain neutralisation
+* At each swap the input gates step by VREF - VCM, and the long input devices couple part of that
+* step into their drains. That charge lands on sense with the same sign at every swap, and the gate
+* loop copies it into x. A MOS capacitor from each drain to the opposite input gate cancels it.
+xneut_a drain_a gate_b drain_a drain_a sg13_lv_pmos w=0.6u l=5.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xneut_b drain_b gate_a drain_b drain_b sg13_lv_pmos w=0.6u l=5.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
 * output chopper
 xco1_n sense chop drain_a vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xco1_p sense chop_n drain_a vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
