@@ -98,8 +98,8 @@ xaout8 xaout_7 amp_diode vss vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051
 * Miller compensation of the gate loop, whose two poles (sense and mirror) are both high impedance
 * The rhigh in series moves the Miller zero into the left half plane on the 20 kHz band. A longer
 * one leaves the 100 kHz band's loop gain flat near its crossing, so it is kept short.
-xcmiller sense comp cap_cmim w=20u l=20u
-xnull comp mirror vss rhigh w=0.5u l=300u
+xcmiller sense comp cap_cmim w=25u l=25u
+xnull comp mirror vss rhigh w=0.5u l=230u
 
 * wire load estimate
 cw_gate_a gate_a vss 2f
