@@ -14,7 +14,7 @@ rchop chop_src chop 1k
 bchop_n chop_n_src 0 v = {vdd} - v(chop_src)
 rchop_n chop_n_src chop_n 1k
 
-* run and preset, as the control logic gives them
+* run and preset, as the control logic gives them: both change on a rising clk edge, so preset ends as phi1 starts
 vrun run_src 0 pwl(0 0 {t_run} 0 {t_run+5n} {vdd})
 rrun run_src run 1k
 vrun_n run_n_src 0 pwl(0 {vdd} {t_run} {vdd} {t_run+5n} 0)
