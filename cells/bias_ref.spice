@@ -1,8 +1,8 @@
 * BIASP reference: Mctl into a four-unit tail diode, with preset
 .subckt bias_ref vctl vint biasp preset preset_n sel_mid_n sel_hi_n run run_n vdd vss
 
-* Mctl, long channel to keep vint within 0.3 to 0.6 V over the bands
-xmctl ctl_drain vctl vss vss sg13_lv_nmos w=0.4u l=15u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+* Mctl, near weak inversion on every band, so vint stays in the integrator's high-gain window
+xmctl ctl_drain vctl vss vss sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xctl_en biasp run ctl_drain vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * BIASP diode, four unit tails at 4 I_u
@@ -18,15 +18,15 @@ xoff biasp run vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd
 * lock current (about 105, 340 and 900 nA through Mctl at tt), so they give its gate voltage.
 * The integrator's output is open meanwhile, so these drive vint and Cint alone.
 xpre_en pre_top preset_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpre_r pre_top pre_gate vss rhigh w=0.5u l=700u
+xpre_r pre_top pre_gate vss rhigh w=0.5u l=730u
 xpre_mid_sel pre_top_mid sel_mid_n pre_top vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpre_mid_r pre_top_mid pre_gate vss rhigh w=0.5u l=276u
+xpre_mid_r pre_top_mid pre_gate vss rhigh w=0.5u l=284u
 xpre_hi_sel pre_top_hi sel_hi_n pre_top vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpre_hi_r pre_top_hi pre_gate vss rhigh w=0.5u l=108u
-xpre1 pre_gate pre_gate vss vss sg13_lv_nmos w=0.4u l=15u as=0.14p ad=0.14p ps=1.48u pd=1.48u
-xpre2 pre_gate pre_gate vss vss sg13_lv_nmos w=0.4u l=15u as=0.14p ad=0.14p ps=1.48u pd=1.48u
-xpre3 pre_gate pre_gate vss vss sg13_lv_nmos w=0.4u l=15u as=0.14p ad=0.14p ps=1.48u pd=1.48u
-xpre4 pre_gate pre_gate vss vss sg13_lv_nmos w=0.4u l=15u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xpre_hi_r pre_top_hi pre_gate vss rhigh w=0.5u l=120u
+xpre1 pre_gate pre_gate vss vss sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpre2 pre_gate pre_gate vss vss sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpre3 pre_gate pre_gate vss vss sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpre4 pre_gate pre_gate vss vss sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpre_sn pre_gate preset vint vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpre_sp pre_gate preset_n vint vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 

@@ -25,12 +25,12 @@ xinn right x tail tail sg13_lv_pmos w=25u l=8u as=8.5p ad=8.5p ps=50.7u pd=50.7u
 * PMOS cascodes, wide for a small source-gate drop
 * The single-stage integrator without them had about 46 dB, set by the input pair's own output
 * resistance, and it fell to 28 dB at the top of the range.
-xcpl cascode casp left left sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xcpr out casp right right sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xcpl cascode casp left left sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xcpr out casp right right sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 
 * self-biased cascode load mirror
 * These NMOS keep a low Early voltage even at 20 um, hence the cascodes. The rhigh drop biases them.
-xcas_r cascode mirror vss rhigh w=0.5u l=200u
+xcas_r cascode mirror vss rhigh w=0.5u l=150u
 xcd mirror cascode fold_in vss sg13_lv_nmos w=4u l=6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xco out cascode fold_out vss sg13_lv_nmos w=4u l=6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
@@ -42,18 +42,18 @@ xmo fold_out mirror vss vss sg13_lv_nmos w=10u l=20u as=3.4p ad=3.4p ps=20.7u pd
 xout_n out preset_n vint vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xout_p out preset vint vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* Cint, 2.5 pF always
-xcint_base x vint cap_cmim w=40.8u l=40.8u
+* Cint, 1.2 pF always
+xcint_base x vint cap_cmim w=28.3u l=28.3u
 
-* Cint, 1.5 pF more on sel_mid, shorted while deselected
-xcint_mid x mid_plate cap_cmim w=31.6u l=31.6u
+* Cint, 0.6 pF more on sel_mid, shorted while deselected
+xcint_mid x mid_plate cap_cmim w=20u l=20u
 xsm_n mid_plate sel_mid vint vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsm_p mid_plate sel_mid_n vint vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsmr_n mid_plate sel_mid_n x vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xsmr_p mid_plate sel_mid x vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 
-* Cint, 2 pF more on sel_hi, shorted while deselected
-xcint_hi x hi_plate cap_cmim w=36.4u l=36.4u
+* Cint, 0.6 pF more on sel_hi, shorted while deselected
+xcint_hi x hi_plate cap_cmim w=20u l=20u
 xsh_n hi_plate sel_hi vint vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsh_p hi_plate sel_hi_n vint vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xshr_n hi_plate sel_hi_n x vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
