@@ -23,18 +23,23 @@ def period_means(time, value, period, t_start, t_end):
 
 
 def settled_final(means, periods=20, tolerance=0.002):
-    """Mean of the last `periods` means, provided they moved less than `tolerance` of it.
+    """Mean of the last `periods` means, provided the record moved less than `tolerance` of it.
 
-    A record that is still moving has no final value, so the bench prints no figure.
+    The move is the difference between the means of the two halves of that window. The chopped
+    replica makes alternate periods differ, and an even half-window cancels that alternation, which
+    is ripple and not movement. A record that is still moving has no final value.
     """
     means = np.asarray(means, dtype=float)
+    if periods < 2 or periods % 2:
+        raise MeasureError("the settling window must be an even number of periods")
     if len(means) < periods:
         raise MeasureError(f"record shorter than {periods} periods")
     last = means[-periods:]
     final = float(np.mean(last))
     if final == 0 or not np.isfinite(final):
         raise MeasureError("final value is zero or not finite")
-    moved = (np.max(last) - np.min(last)) / abs(final)
+    half = periods // 2
+    moved = abs(np.mean(last[half:]) - np.mean(last[:half])) / abs(final)
     if moved >= tolerance:
         raise MeasureError(f"not settled: moved {moved * 100:.3g}% over the last {periods} periods")
     return final

@@ -128,14 +128,22 @@ def test_settled_final_is_the_mean_of_the_last_periods():
 
 
 def test_moving_record_fails():
-    # 0.29% over the last 20 periods, rising or falling, is still moving.
-    rising = 1.0 + np.linspace(0, 0.006, 40)
+    # 0.31% between the halves of the last 20 periods, rising or falling, is still moving.
+    rising = 1.0 + np.linspace(0, 0.012, 40)
     with pytest.raises(MeasureError):
         settled_final(rising)
     with pytest.raises(MeasureError):
         settled_final(rising[::-1])
-    # 0.1% passes
-    assert settled_final(1.0 + np.linspace(0, 0.001, 40)) == pytest.approx(1.00075, rel=1e-4)
+    # 0.1% between the halves passes
+    assert settled_final(1.0 + np.linspace(0, 0.0039, 40)) == pytest.approx(1.0029, rel=1e-4)
+
+
+def test_chop_alternation_is_not_movement():
+    # alternate periods 1% apart, as the chopped replica gives, with no drift
+    means = 1.0 + 0.005 * np.tile([1, -1], 20)
+    assert settled_final(means) == pytest.approx(1.0, rel=1e-9)
+    with pytest.raises(MeasureError):
+        settled_final(means, periods=19)
 
 
 def test_short_or_empty_record_fails():
