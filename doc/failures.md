@@ -25,7 +25,15 @@ schematic at typical unless a corner is named.
 | The operating point failed on the 20 kHz band, with rhigh vmax warnings and a stalled transient. | With run low the loop nodes have no defined level, and Newton wanders. | `.nodeset` on X, vint, vctl and BIASP in every bench that holds the master. |
 | Mctl at 0.5/10 um put vint at 0.28 V, under the integrator's range. | Too little gate drive needed at that size. | Mctl is 0.4/15 um, and vint now sits at 0.32 to 0.59 V over the bands. |
 | f0 of the 100 kHz band came out 5.3% low at tt, with the locked unit tail 9% under the 238 nA that the filter needs, while the 20 kHz band came out 6% high. | The replica's load mirror was a single 0.5/2 um NMOS a side, with an Early voltage of only 2 to 4 V, and its gate driver's diode was a different device, sized for one current. The replica's own offset therefore moved with the band. | The replica's mirror is the filter cell's eight-segment stack, and the gate driver's diode is one more such stack at half a tail unit. f0 at tt is now 3.2% low on 100 kHz and 6.3% high on 20 kHz (first attempt on f0_100k_typ). |
-| The preset lifts the 20 kHz unit tail to about twice its final value before the loop settles. | The integrator's output stage fights the preset diode while PRESET is high. A larger rhigh in the preset branch barely moved it. | Open. The 20 kHz band still settles in about 30 us. |
+| The preset lifts the 20 kHz unit tail to about twice its final value before the loop settles. | The integrator's output stage fights the preset diode while PRESET is high, and when PRESET ends the charge that the preset put on Cint comes back out of Chold, since X was free. | The integrator's output is disconnected and X is held at VCM while PRESET is high, so Cint charges from the VCM pin, and all are released on the rising CLK edge that starts phi1. The preset has one rhigh branch a band. |
+| The preset level was 10 to 68 mV under the lock point on the upper bands. | A narrow, long Mctl worked in moderate to strong inversion there, so vint reached 0.62 V, and the rhigh feed loses current as vint rises. | Mctl is 1/8 um, near weak inversion, with per-band rhigh branches. The feed still follows VDD, so the preset is 23 to 31 mV high at 1.32 V. |
+| The lock and f0 benches read the loop as settled while it still moved. The first lock figure (87 us) was taken against a final value 90 us after run, when the tail still moved by 2.5%, and the f0 bench held the bias 80 us after each band change. | A final value was taken at a fixed time, whatever the record did. | A final value is taken only where the period-mean tail moved less than 0.2% over its last 20 clock periods (drift between the two halves of that window, so the chop's alternation of odd and even periods is not read as movement), and the bench prints no figure otherwise. On the first circuit the f0 bench then gave no figure (1.44% still moving 80 us after run). |
+| The bank's charge error read 3.3% at fast_hot against a ten times slower clock. | Steady junction leakage of the switches on X counts ten times more a period at 100 kHz than at 1 MHz. | The bank bench adds a 200 kHz run and takes the leakage out as the term that scales with the period. |
+| The integrator's gain stayed near 50 dB after PMOS cascodes were added. | The NMOS mirror's rhigh self-bias drop was cut from 145 to 100 um, so the mirror device went into triode (VDS 80 mV). | About 0.15 V of VDS is kept under the cascode. The gain is still 59 to 64 dB, short of 70 dB (see the corner list in `signoff/pending`). |
+| The replica's gate driver, a differential stage with a diode load, had so little gain that its sense node sat 10 to 18 mV under VCM and a chop swap moved 2.9% (tt) to 5.4% (fast_hot) of the 20 kHz packet into X. | A diode load gives a gain near one. | A five-transistor OTA of 50 dB (tt, 20 kHz bias) drives the mirror gate. Sense now sits within 0.35 mV of VCM at every corner. |
+| The OTA's gate loop first had about 0 degrees of phase margin. | Both of its poles sit at high-impedance nodes. | A Miller capacitor in series with an rhigh from sense to the mirror gate: 44 degrees or more on 20 kHz at every corner and 64 degrees or more on 100 kHz at tt and slow_cold. |
+| With sense at VCM the swap charge was still 2.1% of the packet, and smaller switches or sharper edges barely changed it. | The input gates' step of VREF - VCM couples through the long input devices into their drains with the same sign at every swap, and the gate loop copies it into X. | A PMOS MOS capacitor from each drain to the opposite input gate cancels it: 0.02% at tt, 0.84% at slow_cold. |
+| The 1/4 um tail unit matched to 2.57% current sigma at the 20 kHz bias (80 units, two fixed seeds, the kit's mismatch models). | Too small an area for the kit's threshold matching at 26 nA. | 2/8 um at the same W/L, 1.16% sigma. BIASP then carries about 1.9 pF with 25 units, inside the 2 pF bound. |
 | The replica first copied the stand-in cell's input pair (0.5/2 um), while the filter cell had moved to 0.6/4 um. | The two blocks were sized side by side. | The replica's pair is the filter cell's (0.6/4 um, bulk on the tail). |
 
 ## Whole circuit
@@ -40,6 +48,18 @@ edges. A clock buffer at the CLK input was not tried.
 | Ramping every source up with the supply, to start from the trivial zero point, stopped at 0.32 us with "timestep too small" at EN. | The flip-flops pass through undefined states while the supply ramps. | Dropped. The supplies are on from the start and the nodesets give the operating point. |
 | Every transient with the standard-cell logic stops with "timestep too small" at a node on a clock edge (CLK or EN in the whole circuit, a stack node such as net12 inside a flip-flop when the sources are ideal). This is still open. | Not pinned down. It was reproduced with four sg13g2_dfrbpq_1 toggle flops alone. With `set ngdebug` every failure first reports a node as NaN, and the whole solution vector is NaN, so one Newton iterate of the PSP devices has gone to NaN. ngspice evaluates OSDI devices at the previous iterate and does not fall back to the last accepted point, so each shorter step starts from NaN again until the step vanishes. No NaN was found in DC sweeps of a single kit device, and the initial operating point hits the same NaN on its first direct attempt (gmin stepping rescues it). gmin has no effect on the OSDI devices. | None yet. Gear and trapezoidal integration, reltol 1e-3 and 1e-4, itl4 up to 500, trtol 1 to 20, gmin, rshunt, cshunt, 3 and 10 fF on every logic net, KLU and pivoting options, `noopiter`, a 5 ns and a 20 ns step limit, rshunt down to 1e5, and two other flop cells all fail within 200 us. Only 1 ns PWL clock edges with gear, reltol 1e-4 and trtol 1 ran 200 us clean, at about 1 s per simulated us for four flops; on the whole circuit that recipe fails at the operating point. The whole-circuit benches keep trapezoidal integration with `itl4=100 trtol=20`, which lasted longest, and their rows stay in `signoff/pending`. |
 | A first 20 us run of the whole circuit took 15 s per simulated us. | Each edge of the logic forces about 1,350 PSP devices through 5 to 20 Newton iterations, and gear with reltol 1e-4 took many short steps. | Trapezoidal integration with the options above cut it to 3.7 s per simulated us, and the whole-circuit benches were shortened to fit (see `doc/cpu_time.md`). |
+
+## Control logic in the whole-circuit benches
+
+The kit's flip-flops left the transistor decks. Every transient that held them on transistors stopped with
+"timestep too small" 30 to 50 us in (the row above, on four sg13g2_dfrbpq_1 toggle flops alone too).
+With `set ngdebug` the whole solution vector was NaN at the failure: the kit's PSP103 Verilog-A has no
+voltage limiting, so inside a flip-flop Newton iterates reach tens of volts, a junction residual turns
+into NaN, and ngspice's OSDI load evaluates the next iterate from it and never falls back to the last
+accepted point. With maximum steps above about 20 ps a latch could also settle in the wrong state with
+no error at all, and no recipe of step, method and tolerance gave the same answer twice. A bench whose
+figure depends on the logic must not rest on that, so the whole-circuit benches now run the logic's
+gate-level netlist in Icarus through d_cosim, and only its output buffers are on transistors.
 
 ## Corners
 
