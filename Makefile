@@ -3,21 +3,38 @@
 PYTHON ?= /usr/bin/python3
 CONFIG := signoff/disgmc.toml
 LOGIC_BUILD := build/logic
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+COSIM_SOURCES := rtl/control_cosim.sv rtl/control_netlist.v build/sg13g2_stdcell.v build/sg13g2_udp.v
+# the thd bench dumps the core's activity over its last 10 periods (150 to 250 us)
+THD_DUMP_START_NS := 150000
 
-.PHONY: all netlist netlist-check test test-measure test-logic typical biquad signoff ci clean
+.PHONY: all netlist netlist-check cosim test test-measure test-logic typical biquad signoff ci clean
 
-all: netlist test
+all: netlist cosim test
 
 # control logic onto the kit's standard cells
-netlist: cells/control.spice
+netlist: rtl/control_netlist.v
 
-cells/control.spice: rtl/control.sv scripts/synth_control.sh scripts/synth_control.tcl
+rtl/control_netlist.v: rtl/control.sv scripts/synth_control.sh scripts/synth_control.tcl
 	bash scripts/synth_control.sh
 
 # the committed netlist must be the one that the RTL gives
 netlist-check:
 	bash scripts/synth_control.sh
-	git diff --exit-code -- cells/control.spice
+	git diff --exit-code -- rtl/control_netlist.v
+
+# Icarus images of the gate-level logic for d_cosim
+cosim: build/control.vvp build/control_thd.vvp
+
+build/%.v: $(STDCELL)/%.v scripts/cell_models.sh
+	mkdir -p build
+	bash scripts/cell_models.sh $< $@
+
+build/control.vvp: $(COSIM_SOURCES)
+	iverilog -g2012 -s control_cosim -o $@ $(COSIM_SOURCES)
+
+build/control_thd.vvp: $(COSIM_SOURCES)
+	iverilog -g2012 -s control_cosim -Pcontrol_cosim.DUMP_START_NS=$(THD_DUMP_START_NS) -o $@ $(COSIM_SOURCES)
 
 test: test-measure test-logic
 
@@ -31,7 +48,7 @@ test-logic:
 	grep -q " 0 failed" $(LOGIC_BUILD)/control_tb.log
 
 # the main job: whole circuit and held filter at typical
-typical:
+typical: cosim
 	signoff sim $(CONFIG) f0 --corner tt --samples 0
 	signoff sim $(CONFIG) thd --corner tt --samples 0
 
@@ -39,10 +56,10 @@ typical:
 biquad:
 	signoff sim $(CONFIG) biquad --corner tt
 
-signoff:
+signoff: cosim
 	signoff run $(CONFIG)
 
-ci: netlist-check test signoff
+ci: netlist-check cosim test signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

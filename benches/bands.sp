@@ -1,30 +1,31 @@
 bands: whole circuit from enable, BAND stepped from 100 to 50 to 20 kHz while running
-.include $ROOT/cells/control.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/cells/master.spice
 .include $ROOT/cells/biquad.spice
 .include $ROOT/cells/filter.spice
 .include $ROOT/cells/disgmc.spice
 
-* 100 kHz until 200 us, 50 kHz until 450 us, then 20 kHz
-.param t_en=2u t_band=200u t_band2=450u
+* 100 kHz until 160 us, 50 kHz until 460 us, then 20 kHz
+* READY rises near 140, 418 and 974 us, and the two periods before each change (or the end) are judged
+.param t_en=2u t_band=160u t_band2=460u
 .param band1_a=1 band1_b=0 band1_c=0 band0_a=0 band0_b=1 band0_c=0
 .include $ROOT/benches/top_sources.inc
 
+.model control_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/control.vvp"]
+.include $ROOT/benches/control_cosim.inc
+
 * the square wave follows the band; each hand-over falls where both waves are low
 vin100 in100 0 pulse(0.43 0.47 0.25u 20n 20n 4.98u 10u)
-vin50 in50 0 pulse(0.43 0.47 200.25u 20n 20n 9.98u 20u)
-vin20 in20 0 pulse(0.43 0.47 450.25u 20n 20n 24.98u 50u)
-bin in_src 0 v = time < 200.1u ? v(in100) : time < 450.1u ? v(in50) : v(in20)
+vin50 in50 0 pulse(0.43 0.47 160.25u 20n 20n 9.98u 20u)
+vin20 in20 0 pulse(0.43 0.47 460.25u 20n 20n 24.98u 50u)
+bin in_src 0 v = time < 160.1u ? v(in100) : time < 460.1u ? v(in50) : v(in20)
 rin in_src in 10k
-
-xdut en band1 band0 clk vref vcm in out ready vdd vss disgmc
 
 .option reltol=1e-3 itl4=100 trtol=20
 .control
 set num_threads=1
-save v(out) v(in_src)
-tran 20n 750u 0 100n
-wrdata bands.dat v(out) v(in_src)
+save v(out) v(in_src) v(ready)
+tran 20n 1075u 0 100n
+wrdata bands.dat v(out) v(in_src) v(ready)
 .endc
 .end

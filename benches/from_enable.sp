@@ -1,5 +1,4 @@
-from_enable: whole circuit from enable on the 20 kHz band, output once locked and settled
-.include $ROOT/cells/control.spice
+from_enable: whole circuit from enable on the 20 kHz band, two periods of output once READY is high
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/cells/master.spice
 .include $ROOT/cells/biquad.spice
@@ -10,17 +9,18 @@ from_enable: whole circuit from enable on the 20 kHz band, output once locked an
 .param band1_a=0 band1_b=0 band1_c=0 band0_a=0 band0_b=0 band0_c=0
 .include $ROOT/benches/top_sources.inc
 
-* 40 mVpp square wave at 20 kHz, fifty clock periods long, two periods judged
+.model control_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/control.vvp"]
+.include $ROOT/benches/control_cosim.inc
+
+* 40 mVpp square wave at 20 kHz; READY rises near 524 us and 525 to 625 us is judged
 vin in_src 0 pulse(0.43 0.47 0.25u 20n 20n 24.98u 50u)
 rin in_src in 10k
-
-xdut en band1 band0 clk vref vcm in out ready vdd vss disgmc
 
 .option reltol=1e-3 itl4=100 trtol=20
 .control
 set num_threads=1
-save v(out) v(in_src)
-tran 20n 450u 0 100n
-wrdata from_enable.dat v(out) v(in_src)
+save v(out) v(in_src) v(ready)
+tran 20n 625u 0 100n
+wrdata from_enable.dat v(out) v(in_src) v(ready)
 .endc
 .end

@@ -1,5 +1,4 @@
 thd: whole circuit on the 100 kHz band, from enable to lock, then ten periods of output
-.include $ROOT/cells/control.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/cells/master.spice
 .include $ROOT/cells/biquad.spice
@@ -10,20 +9,22 @@ thd: whole circuit on the 100 kHz band, from enable to lock, then ten periods of
 .param band1_a=1 band1_b=1 band1_c=1 band0_a=0 band0_b=0 band0_c=0
 .include $ROOT/benches/top_sources.inc
 
+* this image dumps the core's activity from 150 us into control.vcd
+.model control_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/control_thd.vvp"]
+.include $ROOT/benches/control_cosim.inc
+
 * 40 mVpp square wave about VCM, ten clock periods long, edges between clock edges
 vin in_src 0 pulse(0.43 0.47 0.25u 20n 20n 4.98u 10u)
 rin in_src in 10k
 
-xdut en band1 band0 clk vref vcm in out ready vdd vss disgmc
-
 .option reltol=1e-3 itl4=100 trtol=20
 .control
 set num_threads=1
-save v(out) v(in_src) i(vdd)
+save v(out) v(in_src) v(ready) i(vdd)
 tran 20n 250u 0 100n
 meas tran idd_avg avg i(vdd) from=150u to=250u
-let idd_ua = -idd_avg * 1e6
-print idd_ua
-wrdata thd.dat v(out) v(in_src)
+let idd_sim_ua = -idd_avg * 1e6
+print idd_sim_ua
+wrdata thd.dat v(out) v(in_src) v(ready)
 .endc
 .end

@@ -6,12 +6,15 @@ printed as `name = value`. Any input that cannot be read ends the script with an
 
 import argparse
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from .data import MeasureError, read_wrdata
+from .power import core_current_ua
 from .response import error_pct, peak
 from .settling import overshoot_pct, period_means, ripple_pct, settle_time, worst
 from .spectrum import harmonics, thd_db
@@ -27,8 +30,33 @@ def say(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def supply():
+    value = os.environ.get("SIGNOFF_VDD")
+    if value is None:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    return float(value)
+
+
+def check_ready(time, ready, start, end):
+    window = (time >= start) & (time <= end)
+    if not np.any(window) or np.min(ready[window]) < supply() / 2:
+        raise MeasureError(f"READY is not high from {start * 1e6:.1f} to {end * 1e6:.1f} us")
+
+
+def deck_figure(name):
+    """A figure that the deck printed into its run.log."""
+    path = run_folder() / "run.log"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", path.read_text(), re.MULTILINE)
+    if not found:
+        raise MeasureError(f"{path}: no {name}")
+    return float(found[0])
+
+
 def output_thd(path, frequency, t_end, periods):
-    time, (out, source) = read_wrdata(path, 2)
+    time, (out, source, ready) = read_wrdata(path, 3)
+    check_ready(time, ready, t_end - periods / frequency, t_end)
     thd, fundamental = thd_db(time, out, frequency, t_end, periods)
     drive = harmonics(time, source, frequency, t_end, periods, orders=[1])[1]
     return thd, fundamental, 20 * np.log10(fundamental / drive)
@@ -40,6 +68,12 @@ def spectrum(arguments):
     say("thd_db", value)
     say("fundamental_mv", fundamental * 1e3)
     say("gain_db", gain)
+    if arguments.supply:
+        transient = deck_figure("idd_sim_ua")
+        core = core_current_ua(os.environ.get("SIGNOFF_CORNER", ""), supply(), run_folder() / "control.vcd",
+                               os.environ["PDK_ROOT"])
+        say("idd_core_ua", core)
+        say("idd_ua", transient + core)
 
 
 def bands(arguments):
@@ -102,6 +136,8 @@ def main(argv=None):
         command.add_argument("--frequency", type=float, required=True)
         command.add_argument("--t-end", type=float, required=True)
         command.add_argument("--periods", type=int, default=10)
+        command.add_argument("--supply", action="store_true",
+                             help="add the logic core's current from OpenSTA to the deck's idd_sim_ua")
     command = commands.add_parser("bands")
     command.add_argument("--segments", nargs="+", required=True, help="BAND:T_END, for example 100k:600e-6")
     command.add_argument("--periods", type=int, default=10)
@@ -114,7 +150,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         {"thd": spectrum, "from_enable": spectrum, "bands": bands, "f0": f0, "lock": lock}[arguments.bench](arguments)
-    except (MeasureError, KeyError, ValueError) as error:
+    except (MeasureError, KeyError, ValueError, OSError, subprocess.SubprocessError) as error:
         print(f"measure.post {arguments.bench}: {error}", file=sys.stderr)
         return 1
     return 0

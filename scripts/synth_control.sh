@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Regenerates cells/control.spice from rtl/control.sv
+# Regenerates rtl/control_netlist.v from rtl/control.sv
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)

@@ -15,6 +15,7 @@ def write_columns(path, time, *vectors):
 @pytest.fixture
 def run_folder(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     return tmp_path
 
 
@@ -27,7 +28,7 @@ def test_thd_figures(run_folder, capsys):
     time = np.linspace(0, 100e-6, 40001)
     drive = 0.45 + 0.02 * np.sign(np.sin(2 * np.pi * 1e5 * time + 1e-9))
     out = 0.45 + 0.0127 * np.sin(2 * np.pi * 1e5 * time) + 0.000127 * np.sin(2 * np.pi * 3e5 * time)
-    write_columns(run_folder / "thd.dat", time, out, drive)
+    write_columns(run_folder / "thd.dat", time, out, drive, np.full_like(time, 1.2))
     assert post.main(["thd", "--frequency", "1e5", "--t-end", "100e-6", "--periods", "10"]) == 0
     result = figures(capsys.readouterr().out)
     assert result["thd_db"] == pytest.approx(-40, abs=0.1)
@@ -41,7 +42,7 @@ def test_bands_worst_in_both_orders(run_folder, capsys):
     first = 0.01 * np.sin(2 * np.pi * 1e5 * time) + 1e-4 * np.sin(2 * np.pi * 2e5 * time)
     second = 0.01 * np.sin(2 * np.pi * 5e4 * time) + 1e-3 * np.sin(2 * np.pi * 1e5 * time)
     out = np.where(time < 100e-6, first, second)
-    write_columns(run_folder / "bands.dat", time, out, out)
+    write_columns(run_folder / "bands.dat", time, out, out, np.full_like(time, 1.2))
     assert post.main(["bands", "--segments", "100k:100e-6", "50k:300e-6", "--periods", "5"]) == 0
     forward = figures(capsys.readouterr().out)
     assert forward["thd_worst_db"] == pytest.approx(-20, abs=0.2)
@@ -49,6 +50,16 @@ def test_bands_worst_in_both_orders(run_folder, capsys):
     backward = figures(capsys.readouterr().out)
     assert backward["thd_worst_db"] == forward["thd_worst_db"]
     assert forward["thd_100k_db"] == pytest.approx(-40, abs=0.2)
+
+
+def test_ready_low_in_window_fails(run_folder, capsys):
+    time = np.linspace(0, 100e-6, 40001)
+    out = 0.45 + 0.0127 * np.sin(2 * np.pi * 1e5 * time)
+    ready = np.where(time < 20e-6, 0.0, 1.2)
+    write_columns(run_folder / "thd.dat", time, out, out, ready)
+    assert post.main(["thd", "--frequency", "1e5", "--t-end", "100e-6", "--periods", "10"]) == 1
+    assert "READY" in capsys.readouterr().err
+    assert post.main(["thd", "--frequency", "1e5", "--t-end", "100e-6", "--periods", "5"]) == 0
 
 
 def test_f0_figures(run_folder, capsys):
@@ -90,5 +101,5 @@ def test_missing_file_fails(run_folder, capsys):
 
 
 def test_garbled_file_fails(run_folder):
-    (run_folder / "from_enable.dat").write_text(" 0 0.45 0\n 1e-6 0.46\n")
+    (run_folder / "from_enable.dat").write_text(" 0 0.45 0 0 0 1.2\n 1e-6 0.46 1e-6 0\n")
     assert post.main(["from_enable", "--frequency", "2e4", "--t-end", "1e-6"]) == 1
