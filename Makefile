@@ -41,11 +41,16 @@ test: test-measure test-logic
 test-measure:
 	$(PYTHON) -m pytest -q tests
 
-test-logic:
+# the same testbench on the RTL and on the gate-level netlist with the kit's cell models
+test-logic: build/sg13g2_stdcell.v build/sg13g2_udp.v
 	mkdir -p $(LOGIC_BUILD)
 	iverilog -g2012 -o $(LOGIC_BUILD)/control_tb.vvp rtl/control.sv tests/logic/control_tb.sv
 	vvp -n $(LOGIC_BUILD)/control_tb.vvp | tee $(LOGIC_BUILD)/control_tb.log
 	grep -q " 0 failed" $(LOGIC_BUILD)/control_tb.log
+	iverilog -g2012 -o $(LOGIC_BUILD)/control_gates_tb.vvp rtl/control_netlist.v build/sg13g2_stdcell.v \
+		build/sg13g2_udp.v tests/logic/control_tb.sv
+	vvp -n $(LOGIC_BUILD)/control_gates_tb.vvp | tee $(LOGIC_BUILD)/control_gates_tb.log
+	grep -q " 0 failed" $(LOGIC_BUILD)/control_gates_tb.log
 
 # the main job: whole circuit and held filter at typical
 typical: cosim
