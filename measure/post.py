@@ -65,15 +65,15 @@ def output_thd(path, frequency, t_end, periods):
 def spectrum(arguments):
     value, fundamental, gain = output_thd(run_folder() / f"{arguments.bench}.dat", arguments.frequency,
                                           arguments.t_end, arguments.periods)
-    say("thd_db", value)
-    say("fundamental_mv", fundamental * 1e3)
-    say("gain_db", gain)
+    figures = {"thd_db": value, "fundamental_mv": fundamental * 1e3, "gain_db": gain}
+    # Every figure is printed only once the supply current is known, so a failed power report fails them all.
     if arguments.supply:
         transient = deck_figure("idd_sim_ua")
         core = core_current_ua(os.environ.get("SIGNOFF_CORNER", ""), supply(), run_folder() / "control.vcd",
                                os.environ["PDK_ROOT"])
-        say("idd_core_ua", core)
-        say("idd_ua", transient + core)
+        figures.update(idd_core_ua=core, idd_ua=transient + core)
+    for name, figure in figures.items():
+        say(name, figure)
 
 
 def bands(arguments):

@@ -103,3 +103,16 @@ def test_missing_file_fails(run_folder, capsys):
 def test_garbled_file_fails(run_folder):
     (run_folder / "from_enable.dat").write_text(" 0 0.45 0 0 0 1.2\n 1e-6 0.46 1e-6 0\n")
     assert post.main(["from_enable", "--frequency", "2e4", "--t-end", "1e-6"]) == 1
+
+
+def test_supply_without_vcd_prints_nothing(run_folder, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("PDK_ROOT", "/nonexistent")
+    time = np.linspace(0, 100e-6, 40001)
+    out = 0.45 + 0.0127 * np.sin(2 * np.pi * 1e5 * time)
+    write_columns(run_folder / "thd.dat", time, out, out, np.full_like(time, 1.2))
+    (run_folder / "run.log").write_text("idd_sim_ua = 7.0\n")
+    assert post.main(["thd", "--frequency", "1e5", "--t-end", "100e-6", "--supply"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "control.vcd" in captured.err
