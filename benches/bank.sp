@@ -2,7 +2,7 @@ bank: charge per cycle of the switched-capacitor bank at 1 MHz against a ten tim
 .param period=1u mid=0 hi=0
 
 vdd vdd 0 {vdd}
-vref vref 0 0.475
+vref vref 0 0.472
 vcm vcm 0 0.45
 vx x 0 0.45
 vrun run 0 {vdd}
