@@ -11,18 +11,18 @@ set num_threads=1
 save v(biasp) i(vtail_probe)
 
 * held bias: mean of the last 20 clock periods of each band, whose tail record the post checks
-tran 10n 80u 0 50n
-meas tran biasp_20k avg v(biasp) from=60u to=80u
+tran 10n 150u 0 50n
+meas tran biasp_20k avg v(biasp) from=130u to=150u
 wrdata f0_tail_20k.dat i(vtail_probe)
 alterparam mid_start = 1
 reset
-tran 10n 80u 0 50n
-meas tran biasp_50k avg v(biasp) from=60u to=80u
+tran 10n 150u 0 50n
+meas tran biasp_50k avg v(biasp) from=130u to=150u
 wrdata f0_tail_50k.dat i(vtail_probe)
 alterparam hi_start = 1
 reset
-tran 10n 80u 0 50n
-meas tran biasp_100k avg v(biasp) from=60u to=80u
+tran 10n 150u 0 50n
+meas tran biasp_100k avg v(biasp) from=130u to=150u
 wrdata f0_tail_100k.dat i(vtail_probe)
 
 shell sh $ROOT/benches/held_deck.sh $ROOT

@@ -1,7 +1,7 @@
 lock: tuning master from run on each band, then a 5% step of the clock frequency
 .include $ROOT/cells/master.spice
 
-.param t_run=2u t_step=80u t_band=1 t_band2=1
+.param t_run=2u t_step=150u t_band=1 t_band2=1
 .param mid_start=0 mid_next=0 hi_start=0 hi_next=0
 .include $ROOT/benches/master_sources.inc
 
@@ -11,29 +11,29 @@ set num_threads=1
 save i(vtail_probe) v(xmaster.x) v(vcm) v(xmaster.phi2) v(xmaster.vint)
 
 * 20 kHz band
-tran 10n 130u 0 50n
+tran 10n 210u 0 50n
 let x_error = v(xmaster.x) - v(vcm)
 wrdata lock_20k.dat i(vtail_probe) x_error v(xmaster.phi2)
 meas tran vint_preset find v(xmaster.vint) at=9.9u
-meas tran vint_locked avg v(xmaster.vint) from=70u to=80u
+meas tran vint_locked avg v(xmaster.vint) from=130u to=150u
 
 * 50 kHz band
 alterparam mid_start = 1
 reset
-tran 10n 130u 0 50n
+tran 10n 210u 0 50n
 let x_error = v(xmaster.x) - v(vcm)
 wrdata lock_50k.dat i(vtail_probe) x_error v(xmaster.phi2)
 meas tran vint_preset find v(xmaster.vint) at=9.9u
-meas tran vint_locked avg v(xmaster.vint) from=70u to=80u
+meas tran vint_locked avg v(xmaster.vint) from=130u to=150u
 
 * 100 kHz band
 alterparam hi_start = 1
 reset
-tran 10n 130u 0 50n
+tran 10n 210u 0 50n
 let x_error = v(xmaster.x) - v(vcm)
 wrdata lock_100k.dat i(vtail_probe) x_error v(xmaster.phi2)
 meas tran vint_preset find v(xmaster.vint) at=9.9u
-meas tran vint_locked avg v(xmaster.vint) from=70u to=80u
+meas tran vint_locked avg v(xmaster.vint) from=130u to=150u
 
 * preset against locked integrator output, each band
 let preset_20k_mv = 1e3*(tran1.vint_preset - tran1.vint_locked)

@@ -18,7 +18,7 @@ xoff biasp run vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd
 * lock current (about 105, 340 and 900 nA through Mctl at tt), so they give its gate voltage.
 * The integrator's output is open meanwhile, so these drive vint and Cint alone.
 xpre_en pre_top preset_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpre_r pre_top pre_gate vss rhigh w=0.5u l=730u
+xpre_r pre_top pre_gate vss rhigh w=0.5u l=1000u
 xpre_mid_sel pre_top_mid sel_mid_n pre_top vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpre_mid_r pre_top_mid pre_gate vss rhigh w=0.5u l=284u
 xpre_hi_sel pre_top_hi sel_hi_n pre_top vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

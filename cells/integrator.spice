@@ -42,8 +42,8 @@ xmo fold_out mirror vss vss sg13_lv_nmos w=10u l=20u as=3.4p ad=3.4p ps=20.7u pd
 xout_n out preset_n vint vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xout_p out preset vint vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* Cint, 1.2 pF always
-xcint_base x vint cap_cmim w=28.3u l=28.3u
+* Cint, 2.4 pF always
+xcint_base x vint cap_cmim w=40u l=40u
 
 * Cint, 0.6 pF more on sel_mid, shorted while deselected
 xcint_mid x mid_plate cap_cmim w=20u l=20u

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn. Its cases were worked by hand from the
 specification and the plan alone. A second review of the plan added two cases (S1 and
-S2). Each finding below was accepted, the plan or the circuit was changed, and a bench now covers it.
+S2). The first circuit was then reviewed from its netlists and short single-block runs (C1 to C4),
+the whole-circuit benches added L1, and the revised plan was reviewed once more (P1 to P3). Each
+finding below was accepted, the plan or the circuit was changed, and a bench now covers it.
 Figures in the last column are named by the bench that prints them. "Open" means the case is covered by
 a row that is still in ``signoff/pending``.
 
@@ -102,3 +104,64 @@ a row that is still in ``signoff/pending``.
      - settle_us, overshoot_pct and ripple_pct are taken on the drain current of one filter tail
        unit (bench device on BIASP), settling meaning within 1% of that current's final value.
      - lock rows lock_settle and lock_overshoot
+   * - C1
+     - slow_cold, 100 kHz. Every bank switch was one minimum transmission gate, and the mid and hi
+       groups had a select switch in series, so the hi group moved 53% of its ideal charge and f0
+       came out 32.7% low.
+     - blocks f0_50k and f0_100k at slow_cold
+     - Each group is clocked by its own gated phases from the non-overlap generator (one switch at
+       each plate, no select switch), switch width 1 um NMOS and 2 um PMOS a unit, and an idle
+       group's plates held on VCM.
+     - ``bank`` row bank_charge at every corner: 0.05% at tt (``make typical`` era run, see the
+       results table); slow_cold is open in ``signoff/pending``
+   * - C2
+     - tt, 100 kHz. The loop settled with a 20 us tail, the lock bench took its final value while
+       the tail still moved by 2.5% (87.5 us read, 118.5 us true), and f0 was held on a moving bias.
+     - lock_settle read met while failing
+     - Preset near each band's own lock point, per-band Cint, and the settled-record rule: a final
+       value only where the period-mean tail drifted less than 0.2% over its last 20 periods, else no
+       figure. The first circuit gives no f0 figure under that rule.
+     - lock ``settle_us`` and ``peak_*_pct``; f0 ``iu_*_na``; tests of ``settled_final``
+   * - C3
+     - fast_hot, 100 kHz. The integrator's gain fell from 192 to 25 at the top of the output range,
+       and X settled 2.27 mV under VCM, 6.1% of f0.
+     - costs f0_100k at fast_hot
+     - PMOS cascodes on the input pair over the self-biased NMOS cascode mirror. 59 to 64 dB at tt
+       over vint of 0.25 to 0.5 V, short of 70 dB.
+     - lock ``x_err_mv`` at every corner (open)
+   * - C4
+     - tt, 20 kHz. Compression and a 2.9% chop swap charge pushed f0 up together, and the 1/4 um
+       tails matched to 2.7% sigma.
+     - f0_20k margin and f0_20k_mismatch
+     - A Miller-compensated five-transistor OTA of 50 dB drives the replica's mirror gate, a MOS
+       capacitor from each drain to the opposite gate cancels the input step, the tail unit is
+       2/8 um (1.16% sigma from 160 units, two fixed seeds), and VREF - VCM is 22 mV.
+     - ``master_chop`` row replica_swap_charge (at most 1%): 0.015% at tt, 0.84% at slow_cold and
+       0.34% at fast_hot on the replica bench
+   * - L1
+     - Every whole-circuit transient with the kit's flip-flops on transistors stopped with
+       "timestep too small", or let a latch settle wrong with no error.
+     - function_typ, function_corners, thd_100k and supply_current unmeasured
+     - The logic's gate-level netlist runs in Icarus through d_cosim, with its output buffers on
+       transistors, and the logic core's current comes from OpenSTA on the run's own VCD.
+     - thd, bands and from_enable at every corner they run: thd_db -52.0 at tt with idd_ua 7.92
+   * - P1
+     - 20 kHz from EN. READY needs 512 cycles, so a 450 us from_enable run ends before READY.
+     - function_corners prints no figure
+     - from_enable runs 625 us and bands 1075 us, and each judged window must lie where READY is
+       high, or the post fails.
+     - from_enable ``thd_db`` at tt (READY at 523.5 us); ``doc/cpu_time.md``
+   * - P2
+     - Mismatch, 20 kHz. Every offset-like term grows as 1/dV, and the stack passes 10% below
+       about 19 mV.
+     - f0 mismatch rows
+     - dV = 22 mV, the flat minimum of the worst 20 kHz stack (8.4% against 8.5% at 25 mV and 8.6% at
+       18 mV, worked from the first circuit's terms), with the integrator pair kept at 200 um2.
+     - f0 mismatch rows at 22 mV (open)
+   * - P3
+     - EN rising. X was released with EN, so the preset's charge on Cint came out of Chold when
+       PRESET ended, and the 20 kHz tail overshot to twice its final value.
+     - lock_settle margin
+     - X held at VCM and the integrator output disconnected while PRESET is high; all released on
+       the rising CLK edge that starts phi1.
+     - lock ``peak_*_pct`` and ``settle_*_us`` on every band
