@@ -30,6 +30,8 @@ schematic at typical unless a corner is named.
 | The lock and f0 benches read the loop as settled while it still moved. The first lock figure (87 us) was taken against a final value 90 us after run, when the tail still moved by 2.5%, and the f0 bench held the bias 80 us after each band change. | A final value was taken at a fixed time, whatever the record did. | A final value is taken only where the period-mean tail moved less than 0.2% over its last 20 clock periods (drift between the two halves of that window, so the chop's alternation of odd and even periods is not read as movement), and the bench prints no figure otherwise. On the first circuit the f0 bench then gave no figure (1.44% still moving 80 us after run). |
 | The bank's charge error read 3.3% at fast_hot against a ten times slower clock. | Steady junction leakage of the switches on X counts ten times more a period at 100 kHz than at 1 MHz. | The bank bench adds a 200 kHz run and takes the leakage out as the term that scales with the period. |
 | The integrator's gain stayed near 50 dB after PMOS cascodes were added. | The NMOS mirror's rhigh self-bias drop was cut from 145 to 100 um, so the mirror device went into triode (VDS 80 mV). | About 0.15 V of VDS is kept under the cascode. The gain is still 59 to 64 dB, short of 70 dB (see the corner list in `signoff/pending`). |
+| With the 2/8 um tails and a base Cint of 1.2 pF together, the 20 kHz loop rang with a period of about 40 us and had not settled 80 us after run (tail 11 to 43 nA, tt). | The 25 units on BIASP grew from 0.46 to 1.9 pF, which puts the BIASP pole near 40 kHz at the 20 kHz bias, too close to the loop's unity gain. | Base Cint 2.4 pF (3.0 and 3.6 pF on the upper bands). The 20 kHz tail is then damped and settles in about 100 us at tt (a 20 kHz run of the lock deck alone). The 20 kHz preset rhigh grew from 730 to 1000 um, since the preset left the tail 37% high at 1.2 V. |
+| After the master's repairs the held filter's f0 came out 15% low on 50 kHz and 16% low on 100 kHz at tt (20 kHz 2.3% low), on a 100 kHz tail settled at 179 nA where the filter needs about 238 nA. | Not found yet. X sits 4.4 mV above VCM at the end of phi2 on 100 kHz, against 3.1 mV in the first circuit, and the packet is Cc(dV - (X - VCM)), so a term of that size is the first suspect. The bank alone, with X held by a bench source, moves its ideal charge within 0.05%. | Open. |
 | The replica's gate driver, a differential stage with a diode load, had so little gain that its sense node sat 10 to 18 mV under VCM and a chop swap moved 2.9% (tt) to 5.4% (fast_hot) of the 20 kHz packet into X. | A diode load gives a gain near one. | A five-transistor OTA of 50 dB (tt, 20 kHz bias) drives the mirror gate. Sense now sits within 0.35 mV of VCM at every corner. |
 | The OTA's gate loop first had about 0 degrees of phase margin. | Both of its poles sit at high-impedance nodes. | A Miller capacitor in series with an rhigh from sense to the mirror gate: 44 degrees or more on 20 kHz at every corner and 64 degrees or more on 100 kHz at tt and slow_cold. |
 | With sense at VCM the swap charge was still 2.1% of the packet, and smaller switches or sharper edges barely changed it. | The input gates' step of VREF - VCM couples through the long input devices into their drains with the same sign at every swap, and the gate loop copies it into X. | A PMOS MOS capacitor from each drain to the opposite input gate cancels it: 0.02% at tt, 0.84% at slow_cold. |
