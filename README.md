@@ -62,45 +62,26 @@ whole-circuit benches run that netlist in Icarus through d_cosim, and only the l
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) and was printed by the last whole
-`signoff run signoff/disgmc.toml`, run by `.ci/run` on a clean clone (its `spec/values.csv`). Corners:
-tt is 1.2 V and 27 C, slow_cold is ss at 1.08 V and 0 C with wcs passives, fast_hot is ff at 1.32 V and
-70 C with bcs passives. "Open" rows are in `signoff/pending` with their reasons.
+Every figure below comes from the schematic (no layout is drawn yet), from the clean-clone `.ci/run` of
+commit 2c113fd (`signoff run signoff/disgmc.toml`, SIGNOFF FAIL at the time, since its pending list did
+not yet match). "Open" rows are in `signoff/pending` with their reasons. Corners: tt is 1.2 V and 27 C,
+slow_cold is ss at 1.08 V and 0 C with wcs passives, fast_hot is ff at 1.32 V and 70 C with bcs passives.
 
-| row | figure | limit | tt | worst corner | status |
-|---|---|---|---|---|---|
-| thd_100k | thd.thd_db | at most -40 dB | not measured | not measured | open: the whole-circuit transient stops inside the standard-cell logic |
-| function_typ | bands.thd_worst_db | at most -40 dB | not measured | (tt only) | open, as thd_100k |
-| function_corners | from_enable.thd_db | at most -40 dB | not measured | not measured | open, as thd_100k |
-| supply_current | thd.idd_ua | at most 11 uA | not measured | (tt only) | open, as thd_100k |
-| f0_100k_typ | f0.err_100k_pct | at most 3% | 3.23% | (tt only) | open |
-| f0_20k | f0.err_20k_pct | at most 8% | 6.34% | 6.34% (tt) | met |
-| f0_50k | f0.err_50k_pct | at most 8% | 2.64% | 13.4% (slow_cold) | open: corners |
-| f0_100k | f0.err_100k_pct | at most 8% | 3.23% | 32.7% (slow_cold) | open: corners |
-| f0_20k_mismatch | f0.err_20k_pct, 10 samples | at most 10% | | 12.3% (sample 2) | open |
-| f0_50k_mismatch | f0.err_50k_pct, 10 samples | at most 10% | | 6.39% (sample 2) | met |
-| f0_100k_mismatch | f0.err_100k_pct, 10 samples | at most 10% | | 6.63% (sample 3) | met |
-| gain_100k | f0.gain_100k_db | -2 to +1 dB | -0.34 dB | -0.36 dB (fast_hot) | met |
-| lock_settle | lock.settle_us, 1.08 and 1.32 V | at most 100 us | 86.5 us | 87.5 us (tt 1.08 V, slow_cold 1.32 V) | met |
-| lock_overshoot | lock.overshoot_pct | at most 20% | 3.51% | 3.54% (slow_cold) | met |
-| noise | noise.vrms_uv | at most 300 uVrms | 207 uV | 227 uV (fast_hot) | met (.noise estimate, switches held) |
-| noise_stretch | noise.vrms_uv | at most 200 uVrms | 207 uV | 227 uV (fast_hot) | stretch, missed |
-| replica_swap_charge | master_chop.swap_pct | at most 5% | 2.93% | 5.43% (fast_hot) | open (a row of our own) |
-| model_f0, model_thd_20k | model | at most 2%, -46 dB | | | open: model not built |
-| logic_bench, logic_reset | logic | 0 | | | open: not built |
-| flow_violations, flow_setup, flow_hold | flow | 0, at least 0 ns | | | open: not built |
+| row | limit | tt | fast_hot | status |
+|---|---|---|---|---|
+| thd_100k | at most -40 dB | no value | -50.1 dB (gain -13.3 dB) | open |
+| function_corners | at most -40 dB | no value | -50.2 dB (gain -6.3 dB) | open |
+| f0_20k / f0_50k / f0_100k | at most 8% | 13.7 / 14.6 / 16.0% low | 15.7 / 24.5 / 26.9% low | open |
+| f0 mismatch rows | at most 10% | 13 to 16% | | open |
+| gain_100k | -2 to +1 dB | -0.29 dB | -0.30 dB | open (no value at slow_cold) |
+| lock_settle | at most 100 us | no value (not settled by 150 us) | 31.5 to 46.5 us | open |
+| replica_swap_charge (own row) | at most 1% | 0.015% | 0.34% (0.84% slow_cold) | met |
+| bank_charge (own row) | at most 0.5% | 0.05% | 0.21% (0.72% slow_cold) | open |
 
-Block figures at typical, printed by the block benches while the blocks were designed (schematic):
-
-| figure | value | bench |
-|---|---|---|
-| section Q, each of the three, bench bias | 1.977 | biquad |
-| section peak gain | -0.12 dB | biquad |
-| unit tail for f0 = 100 kHz, bench bias | 238 nA | biquad |
-| locked unit tail, 20 / 50 / 100 kHz | 26 / 85 / 225 nA | lock |
-| tail ripple, worst band | 1.68% peak to peak | lock |
-| X - VCM at the end of phi2, worst band | 3.1 mV | lock |
-| control logic supply current, running | 0.74 to 0.83 uA | control |
+Single-bench runs at tt (schematic), on the master before its repairs were merged: thd -52.0 dB with
+idd_ua 7.92 (6.99 uA transient plus 0.93 uA logic core from OpenSTA), from_enable -52.2 dB. The filter
+alone on a bench bias (`make biquad`, tt, final circuit): section Q 1.977, section peak gain -0.12 dB,
+unit tail for f0 = 100 kHz 237 nA.
 
 ## Running it
 
