@@ -1,8 +1,8 @@
-bank: charge per cycle of the switched-capacitor bank at 1 MHz against a ten times slower clock
-.param period=1u mid=0 hi=0
+bank: charge per period of the switched-capacitor bank, X held at VCM
+.param period=1u mid=0 hi=0 vref=0.472
 
 vdd vdd 0 {vdd}
-vref vref 0 0.472
+vref vref 0 {vref}
 vcm vcm 0 0.45
 vx x 0 0.45
 vrun run 0 {vdd}
@@ -16,86 +16,122 @@ rclk clk_src clk 1k
 xclock clk run sel_mid sel_hi phi2 base_c1 base_c1_n base_c2 base_c2_n base_h1 base_h1_n base_h2 base_h2_n mid_c1 mid_c1_n mid_c2 mid_c2_n mid_h1 mid_h1_n mid_h2 mid_h2_n hi_c1 hi_c1_n hi_c2 hi_c2_n hi_h1 hi_h1_n hi_h2 hi_h2_n vdd 0 nonoverlap
 xbank vref vcm x base_c1 base_c1_n base_c2 base_c2_n base_h1 base_h1_n base_h2 base_h2_n mid_c1 mid_c1_n mid_c2 mid_c2_n mid_h1 mid_h1_n mid_h2 mid_h2_n hi_c1 hi_c1_n hi_c2 hi_c2_n hi_h1 hi_h1_n hi_h2 hi_h2_n vdd 0 sc_bank
 
-.option method=gear reltol=1e-4
+* chgtol is set far below its default of 10 fC, which is as large as the packet: with the
+* default the packet read 0.8% low at tt. Every run keeps the same 4 ns maximum step, because
+* a 10 ns step in the slow runs alone lost 0.16 to 0.85% of the charge at slow_cold, which read as
+* incomplete settling.
+.option method=gear reltol=1e-4 chgtol=1e-16
 .control
 set num_threads=1
-save i(vx) v(hi_c1) v(hi_c2) v(base_c1) v(base_c2)
-* 20 kHz, 50 kHz and 100 kHz bands in turn; the charge delivered to x over whole clock periods.
-* Two slow clocks (100 and 200 kHz) split the full packet from the steady leakage into x, which
-* at fast_hot would otherwise read as a few tenths of a femtocoulomb per microsecond.
+save i(vx) v(base_c1) v(base_c2) v(base_h1) v(base_h2)
+
+* Each band runs the clock at 1 MHz with VREF at 0.472 V and at VCM, then at 100 and 200 kHz.
+* The run at VREF = VCM gives the charge that the switches leave in x every period, and the
+* two slow clocks split the full packet from the steady leakage into x. The operating point
+* is the settled end of phase 2, so every run counts from the first clock edge.
+
+* 20 kHz band
+alterparam vref = 0.472
 alterparam period = 1u
 reset
-tran 2n 13u
-meas tran q_fast integ i(vx) from=2.5u to=12.5u
-meas tran dead_12 trig v(base_c1) val=0.6 fall=3 targ v(base_c2) val=0.6 rise=3
-meas tran dead_21 trig v(base_c2) val=0.6 fall=3 targ v(base_c1) val=0.6 rise=3
+tran 4n 3.6u
+meas tran q_fast integ i(vx) from=0.5u to=3.5u
+meas tran dead_left_12 trig v(base_c1) val=0.6 fall=3 targ v(base_h2) val=0.6 rise=3
+meas tran dead_left_21 trig v(base_h2) val=0.6 fall=3 targ v(base_c1) val=0.6 rise=3
+meas tran dead_right_12 trig v(base_h1) val=0.6 fall=3 targ v(base_c2) val=0.6 rise=3
+meas tran dead_right_21 trig v(base_c2) val=0.6 fall=3 targ v(base_h1) val=0.6 rise=3
+meas tran lead_1 trig v(base_h1) val=0.6 fall=3 targ v(base_c1) val=0.6 fall=3
+meas tran lead_2 trig v(base_c2) val=0.6 fall=3 targ v(base_h2) val=0.6 fall=3
+alterparam vref = 0.45
+reset
+tran 4n 3.6u
+meas tran q_zero integ i(vx) from=0.5u to=3.5u
+alterparam vref = 0.472
 alterparam period = 10u
 reset
-tran 10n 31u
-meas tran q_slow integ i(vx) from=10.5u to=30.5u
+tran 4n 10.6u
+meas tran q_slow integ i(vx) from=0.5u to=10.5u
 alterparam period = 5u
 reset
-tran 10n 21u
-meas tran q_mid integ i(vx) from=10.5u to=20.5u
+tran 4n 5.6u
+meas tran q_mid integ i(vx) from=0.5u to=5.5u
 
+* 50 kHz band
 alterparam mid = 1
+alterparam vref = 0.472
 alterparam period = 1u
 reset
-tran 2n 13u
-meas tran q_fast integ i(vx) from=2.5u to=12.5u
-meas tran dead_12 trig v(base_c1) val=0.6 fall=3 targ v(base_c2) val=0.6 rise=3
-meas tran dead_21 trig v(base_c2) val=0.6 fall=3 targ v(base_c1) val=0.6 rise=3
+tran 4n 3.6u
+meas tran q_fast integ i(vx) from=0.5u to=3.5u
+alterparam vref = 0.45
+reset
+tran 4n 3.6u
+meas tran q_zero integ i(vx) from=0.5u to=3.5u
+alterparam vref = 0.472
 alterparam period = 10u
 reset
-tran 10n 31u
-meas tran q_slow integ i(vx) from=10.5u to=30.5u
+tran 4n 10.6u
+meas tran q_slow integ i(vx) from=0.5u to=10.5u
 alterparam period = 5u
 reset
-tran 10n 21u
-meas tran q_mid integ i(vx) from=10.5u to=20.5u
+tran 4n 5.6u
+meas tran q_mid integ i(vx) from=0.5u to=5.5u
 
+* 100 kHz band
 alterparam hi = 1
+alterparam vref = 0.472
 alterparam period = 1u
 reset
-tran 2n 13u
-meas tran q_fast integ i(vx) from=2.5u to=12.5u
-meas tran dead_12 trig v(base_c1) val=0.6 fall=3 targ v(base_c2) val=0.6 rise=3
-meas tran dead_21 trig v(base_c2) val=0.6 fall=3 targ v(base_c1) val=0.6 rise=3
-meas tran dead_hi_12 trig v(hi_c1) val=0.6 fall=3 targ v(hi_c2) val=0.6 rise=3
-meas tran dead_hi_21 trig v(hi_c2) val=0.6 fall=3 targ v(hi_c1) val=0.6 rise=3
+tran 4n 3.6u
+meas tran q_fast integ i(vx) from=0.5u to=3.5u
+alterparam vref = 0.45
+reset
+tran 4n 3.6u
+meas tran q_zero integ i(vx) from=0.5u to=3.5u
+alterparam vref = 0.472
 alterparam period = 10u
 reset
-tran 10n 31u
-meas tran q_slow integ i(vx) from=10.5u to=30.5u
+tran 4n 10.6u
+meas tran q_slow integ i(vx) from=0.5u to=10.5u
 alterparam period = 5u
 reset
-tran 10n 21u
-meas tran q_mid integ i(vx) from=10.5u to=20.5u
+tran 4n 5.6u
+meas tran q_mid integ i(vx) from=0.5u to=5.5u
 
-* per-band error and the worst of the three
-let leak_20k = (tran2.q_slow/2 - tran3.q_mid/2)/5
-let full_20k = tran3.q_mid/2 - leak_20k*5
-let err_20k = 100*abs((tran1.q_fast/10 - leak_20k)/full_20k - 1)
+* per-band figures and the worst of the three
+let leak_20k = (tran3.q_slow - tran4.q_mid)/5
+let full_20k = tran4.q_mid - leak_20k*5
+let err_20k = 100*abs((tran1.q_fast/3 - leak_20k)/full_20k - 1)
 let charge_20k = -full_20k*1e15
-let leak_50k = (tran5.q_slow/2 - tran6.q_mid/2)/5
-let full_50k = tran6.q_mid/2 - leak_50k*5
-let err_50k = 100*abs((tran4.q_fast/10 - leak_50k)/full_50k - 1)
+let offset_20k = 100*abs(tran2.q_zero/(tran1.q_fast - tran2.q_zero))
+let leak_50k = (tran7.q_slow - tran8.q_mid)/5
+let full_50k = tran8.q_mid - leak_50k*5
+let err_50k = 100*abs((tran5.q_fast/3 - leak_50k)/full_50k - 1)
 let charge_50k = -full_50k*1e15
-let leak_100k = (tran8.q_slow/2 - tran9.q_mid/2)/5
-let full_100k = tran9.q_mid/2 - leak_100k*5
-let err_100k = 100*abs((tran7.q_fast/10 - leak_100k)/full_100k - 1)
+let offset_50k = 100*abs(tran6.q_zero/(tran5.q_fast - tran6.q_zero))
+let leak_100k = (tran11.q_slow - tran12.q_mid)/5
+let full_100k = tran12.q_mid - leak_100k*5
+let err_100k = 100*abs((tran9.q_fast/3 - leak_100k)/full_100k - 1)
 let charge_100k = -full_100k*1e15
+let offset_100k = 100*abs(tran10.q_zero/(tran9.q_fast - tran10.q_zero))
 let charge_err_pct = max(err_20k, max(err_50k, err_100k))
-let dead_ns = 1e9*min(min(tran1.dead_12, tran1.dead_21), min(tran7.dead_hi_12, tran7.dead_hi_21))
+let offset_pct = max(offset_20k, max(offset_50k, offset_100k))
+let leak_pa = -leak_100k*1e12/1e-6
+let dead_ns = 1e9*min(min(tran1.dead_left_12, tran1.dead_left_21), min(tran1.dead_right_12, tran1.dead_right_21))
+let lead_ns = 1e9*min(tran1.lead_1, tran1.lead_2)
 echo "charge_20k_fc = $&charge_20k"
 echo "charge_err_20k_pct = $&err_20k"
+echo "offset_20k_pct = $&offset_20k"
 echo "charge_50k_fc = $&charge_50k"
 echo "charge_err_50k_pct = $&err_50k"
+echo "offset_50k_pct = $&offset_50k"
 echo "charge_100k_fc = $&charge_100k"
 echo "charge_err_100k_pct = $&err_100k"
+echo "offset_100k_pct = $&offset_100k"
 echo "charge_err_pct = $&charge_err_pct"
-let leak_pa = -leak_100k*1e12/1e-6
+echo "offset_pct = $&offset_pct"
 echo "dead_ns = $&dead_ns"
+echo "lead_ns = $&lead_ns"
 echo "leak_100k_pa = $&leak_pa"
 .endc
 .end
