@@ -16,9 +16,12 @@ from_enable: whole circuit from enable on the 20 kHz band, two periods of output
 vin in_src 0 pulse(0.43 0.47 0.25u 20n 20n 24.98u 50u)
 rin in_src in 10k
 
-.option reltol=1e-3 itl4=100 trtol=20
+* With XSPICE devices present ngspice lowers trtol to 1, so xtrtol below puts back the usual 7.
+* xmu 0.3 damps the trapezoidal ringing at clock edges, where runs stopped with timestep too small.
+.option reltol=1e-3 itl4=100 xmu=0.3
 .control
 set num_threads=1
+set xtrtol=7
 save v(out) v(in_src) v(ready)
 tran 20n 625u 0 100n
 wrdata from_enable.dat v(out) v(in_src) v(ready)

@@ -5,7 +5,8 @@ noise: master locked on the 100 kHz band, then .noise of the filter held at the 
 .param mid_start=1 mid_next=1 hi_start=1 hi_next=1
 .include $ROOT/benches/master_sources.inc
 
-.option method=gear reltol=1e-4
+* reltol 1e-3 moves the locked tail by 0.25% against 1e-4 (100 kHz band, tt) at half the CPU time
+.option method=gear reltol=1e-3
 .control
 set num_threads=1
 save v(biasp)

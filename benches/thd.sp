@@ -17,9 +17,12 @@ thd: whole circuit on the 100 kHz band, from enable to lock, then ten periods of
 vin in_src 0 pulse(0.43 0.47 0.25u 20n 20n 4.98u 10u)
 rin in_src in 10k
 
-.option reltol=1e-3 itl4=100 trtol=20
+* With XSPICE devices present ngspice lowers trtol to 1, so xtrtol below puts back the usual 7.
+* xmu 0.3 damps the trapezoidal ringing at clock edges, where runs stopped with timestep too small.
+.option reltol=1e-3 itl4=100 xmu=0.3
 .control
 set num_threads=1
+set xtrtol=7
 save v(out) v(in_src) v(ready) i(vdd)
 tran 20n 250u 0 100n
 meas tran idd_avg avg i(vdd) from=150u to=250u
