@@ -5,7 +5,7 @@
 * of 48 ns at slow_cold (phase 1, base group), against 65 ns allowed. Wider switches only add
 * channel charge and gate feedthrough onto the plates. At 0.45 V the PMOS barely conducts,
 * so it is kept at the NMOS width. Each switch on the x-side plate then leaves about 0.2 mV on
-* it at tt, against 1.1 mV with the PMOS at twice the NMOS width.
+* it at tt, against 1.1 mV with the earlier 1 um NMOS and 2 um PMOS a unit.
 * The left plate is driven (vref, vcm) and the right plate faces x. Both right-plate switches
 * open before the left-plate ones and see the same gate drive, so the charge that each leaves
 * on the right plate cancels over a period.
