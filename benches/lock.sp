@@ -5,7 +5,8 @@ lock: tuning master from run on each band, then a 5% step of the clock frequency
 .param mid_start=0 mid_next=0 hi_start=0 hi_next=0
 .include $ROOT/benches/master_sources.inc
 
-.option method=gear reltol=1e-4
+* reltol 1e-3 moves the locked tail by 0.25% against 1e-4 (100 kHz band, tt) at half the CPU time
+.option method=gear reltol=1e-3
 .control
 set num_threads=1
 save i(vtail_probe) v(xmaster.x) v(vcm) v(xmaster.phi2) v(xmaster.vint)
