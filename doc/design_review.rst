@@ -51,7 +51,7 @@ a row that is still in ``signoff/pending``.
      - A 5% peak-to-peak ripple never enters the 1% band and reads as overshoot. A bias sampled at
        one instant can be 2.5% of f0 off.
      - blocks both lock rows as benched
-     - Lock figures from period means. Held-bias benches use the mean of the last 10 periods.
+     - Lock figures from period means. Held-bias benches use the mean of the last 20 periods.
      - lock ``ripple_pct``; f0 rows
    * - R6
      - Charge packets through the 1 kOhm VREF and VCM pins shift their means, and f0 locks 0.94% high
@@ -69,7 +69,7 @@ a row that is still in ``signoff/pending``.
      - Small replica devices give 1.7 mV offset sigma, or 7% of f0 at 25 mV.
      - blocks the mismatch rows
      - The replica is chopped at fCLK/2 and the integrator has large devices.
-     - f0 mismatch rows (open)
+     - f0 mismatch rows: every sample within 4.9%
    * - R9
      - The replica output sits at VCM while its diode sits at VGS, a systematic offset of
        (0.45 V - VGS)/A0 that chopping keeps.
@@ -94,9 +94,9 @@ a row that is still in ``signoff/pending``.
      - blocks f0_20k at fast_hot
      - The case held in simulation (replica and bank alone, X held at VCM, fast_hot): 5.9 fC a
        swap against a 13.9 fC packet. A small stage now drives the mirror gate and holds the
-       mirror-side drain at VCM, so both drains stay at VCM. The residue is 2.9% at tt and 5.4% at
-       fast_hot.
-     - ``master_chop`` row replica_swap_charge (open at fast_hot)
+       mirror-side drain at VCM, so both drains stay at VCM. An OTA on the mirror gate and MOS
+       capacitors that cancel the input step then took the residue under 1% (case C4).
+     - ``master_chop`` row replica_swap_charge 0.015, 0.84 and 0.34% at tt, slow_cold and fast_hot
    * - S2
      - A settling figure taken on the BIASP voltage hides about 10% of tail-current error, since 1%
        of 0.8 V is 8 mV at gm/I of 12 per volt.
@@ -110,24 +110,30 @@ a row that is still in ``signoff/pending``.
        came out 32.7% low.
      - blocks f0_50k and f0_100k at slow_cold
      - Each group is clocked by its own gated phases from the non-overlap generator (one switch at
-       each plate, no select switch), switch width 1 um NMOS and 2 um PMOS a unit, and an idle
-       group's plates held on VCM.
-     - ``bank`` row bank_charge at every corner: 0.05% at tt (``make typical`` era run, see the
-       results table); slow_cold is open in ``signoff/pending``
+       each plate, no select switch) and an idle group's plates are held on VCM. The first gated bank
+       left 14% of the packet as switch charge in X, so f0 locked 13 to 16% low on every band. The
+       x-side switches now open first, the two switches on the x-side plate have the same drive, and
+       the switches are 0.3/0.3 um a unit (48 ns at slow_cold).
+     - ``bank`` rows bank_charge and bank_offset at every corner (clean-clone run of this circuit: charge error 0.016, 0.0095 and 0.0034%, offset 0.082, 0.030 and
+       0.053% at tt, slow_cold and fast_hot); f0 rows at every
+       corner: 1.9, 1.8 and 1.2% at tt, 3.3, 2.4 and 3.0% at slow_cold, 1.9, 4.3 and 5.3% at fast_hot
    * - C2
      - tt, 100 kHz. The loop settled with a 20 us tail, the lock bench took its final value while
        the tail still moved by 2.5% (87.5 us read, 118.5 us true), and f0 was held on a moving bias.
      - lock_settle read met while failing
      - Preset near each band's own lock point, per-band Cint, and the settled-record rule: a final
        value only where the period-mean tail drifted less than 0.2% over its last 20 periods, else no
-       figure. The first circuit gives no f0 figure under that rule.
-     - lock ``settle_us`` and ``peak_*_pct``; f0 ``iu_*_na``; tests of ``settled_final``
+       figure.
+     - lock ``settle_us`` and ``peak_*_pct`` (open: at tt the 20 kHz tail still moves 0.23 to 0.42% 150 us
+       after run, slow_cold stops with timestep too small, fast_hot settles in 40.5 to 42.5 us); f0 ``iu_*_na`` (every band settled in
+       the f0 records at every corner and in all 10 samples); tests of ``settled_final``
    * - C3
      - fast_hot, 100 kHz. The integrator's gain fell from 192 to 25 at the top of the output range,
        and X settled 2.27 mV under VCM, 6.1% of f0.
      - costs f0_100k at fast_hot
      - PMOS cascodes on the input pair over the self-biased NMOS cascode mirror. 59 to 64 dB at tt
-       over vint of 0.25 to 0.5 V, short of 70 dB.
+       over vint of 0.25 to 0.5 V, short of 70 dB. A two-stage integrator gave 94 to 105 dB at tt
+       and slow_cold in block runs, but stops the slow_cold lock runs, and is not in the circuit.
      - lock ``x_err_mv`` at every corner (open)
    * - C4
      - tt, 20 kHz. Compression and a 2.9% chop swap charge pushed f0 up together, and the 1/4 um
@@ -144,20 +150,23 @@ a row that is still in ``signoff/pending``.
      - function_typ, function_corners, thd_100k and supply_current unmeasured
      - The logic's gate-level netlist runs in Icarus through d_cosim, with its output buffers on
        transistors, and the logic core's current comes from OpenSTA on the run's own VCD.
-     - thd, bands and from_enable at every corner they run: thd_db -52.0 at tt with idd_ua 7.92
+     - thd, bands and from_enable at every corner they run: thd_db -52.4 at tt with idd_ua 8.47,
+       -53.7 at fast_hot; bands thd_worst_db -48.9; from_enable -49.0 at tt and -47.6 at fast_hot.
+       At slow_cold the whole circuit's operating point fails (open)
    * - P1
      - 20 kHz from EN. READY needs 512 cycles, so a 450 us from_enable run ends before READY.
      - function_corners prints no figure
      - from_enable runs 625 us and bands 1075 us, and each judged window must lie where READY is
        high, or the post fails.
-     - from_enable ``thd_db`` at tt (READY at 523.5 us); ``doc/cpu_time.md``
+     - from_enable ``thd_db`` and bands ``thd_worst_db``, judged after READY; ``doc/cpu_time.md``
+       (the clean-clone CI took 64.5 minutes, not the planned 30)
    * - P2
      - Mismatch, 20 kHz. Every offset-like term grows as 1/dV, and the stack passes 10% below
        about 19 mV.
      - f0 mismatch rows
      - dV = 22 mV, the flat minimum of the worst 20 kHz stack (8.4% against 8.5% at 25 mV and 8.6% at
        18 mV, worked from the first circuit's terms), with the integrator pair kept at 200 um2.
-     - f0 mismatch rows at 22 mV (open)
+     - f0 mismatch rows at 22 mV: at most 4.8, 4.4 and 4.4% over the 10 samples
    * - P3
      - EN rising. X was released with EN, so the preset's charge on Cint came out of Chold when
        PRESET ended, and the 20 kHz tail overshot to twice its final value.

@@ -36,8 +36,8 @@ whole-circuit benches run that netlist in Icarus through d_cosim, and only the l
 |---|---|---|
 | gm_cell | cells/gm_cell.spice | PMOS-input five-transistor OTA, unit tail PMOS 2/8 um on BIASP (1.2% matching at 26 nA), load mirror of stacked short NMOS |
 | biquad, filter | cells/biquad.spice, cells/filter.spice | four functions a section (input, damping, two integrators of two units), two cap_cmim; three sections in cascade, the last (biquad_out) the same body with its band-pass capacitor less the 2 pF load |
-| sc_bank | cells/sc_bank.spice | stray-insensitive switched-capacitor resistor, Cc = 2, 5 or 10 units of 0.314 pF, each group on its own gated phases, one switch at each plate, idle plates on VCM |
-| nonoverlap | cells/nonoverlap.spice | two-phase non-overlapping clock from CLK, charge and hold phases for each bank group, gated by run, SEL_MID and SEL_HI |
+| sc_bank | cells/sc_bank.spice | stray-insensitive switched-capacitor resistor, Cc = 2, 5 or 10 units of 0.313 pF, each group on its own gated phases, one 0.3/0.3 um switch a unit at each plate, idle plates on VCM |
+| nonoverlap | cells/nonoverlap.spice | two-phase non-overlapping clock from CLK, charge and hold phases for each bank group, gated by run, SEL_MID and SEL_HI; the driven plates' phases lag by 1.8 to 6.5 ns, so the x-side switches open first |
 | replica | cells/replica.spice | two gm units chopped at fCLK/2, both drains held at VCM by a Miller-compensated OTA on the mirror gate |
 | integrator | cells/integrator.spice | PMOS-input OTA with PMOS cascodes and a cascode mirror, Cint 2.4, 3.0 or 3.6 pF with the band, Chold 20 pF, output open and X on VCM during PRESET |
 | smoothing | cells/smoothing.spice | rhigh and cap_cmim low-pass |
@@ -63,25 +63,30 @@ whole-circuit benches run that netlist in Icarus through d_cosim, and only the l
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet), from the clean-clone `.ci/run` of
-commit 2c113fd (`signoff run signoff/disgmc.toml`, SIGNOFF FAIL at the time, since its pending list did
-not yet match). "Open" rows are in `signoff/pending` with their reasons. Corners: tt is 1.2 V and 27 C,
-slow_cold is ss at 1.08 V and 0 C with wcs passives, fast_hot is ff at 1.32 V and 70 C with bcs passives.
+this circuit (`signoff run signoff/disgmc.toml`, SIGNOFF OPEN: everything that failed is in
+`signoff/pending`). Corners: tt is 1.2 V and 27 C, slow_cold is ss at 1.08 V and 0 C with wcs passives,
+fast_hot is ff at 1.32 V and 70 C with bcs passives.
 
-| row | limit | tt | fast_hot | status |
-|---|---|---|---|---|
-| thd_100k | at most -40 dB | no value | -50.1 dB (gain -13.3 dB) | open |
-| function_corners | at most -40 dB | no value | -50.2 dB (gain -6.3 dB) | open |
-| f0_20k / f0_50k / f0_100k | at most 8% | 13.7 / 14.6 / 16.0% low | 15.7 / 24.5 / 26.9% low | open |
-| f0 mismatch rows | at most 10% | 13 to 16% | | open |
-| gain_100k | -2 to +1 dB | -0.29 dB | -0.30 dB | open (no value at slow_cold) |
-| lock_settle | at most 100 us | no value (not settled by 150 us) | 31.5 to 46.5 us | open |
-| replica_swap_charge (own row) | at most 1% | 0.015% | 0.34% (0.84% slow_cold) | met |
-| bank_charge (own row) | at most 0.5% | 0.05% | 0.21% (0.72% slow_cold) | open |
+| row | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| thd_100k | at most -40 dB | -52.4 dB | no value | -53.7 dB | open |
+| function_typ (bands) | at most -40 dB | -48.9 dB (100 / 50 / 20 kHz: -52.4 / -51.3 / -48.9) | | | met |
+| function_corners (from_enable) | at most -40 dB | -49.0 dB | no value | -47.6 dB | open |
+| f0_100k_typ | at most 3% | 1.2% high | | | met |
+| f0_20k / f0_50k / f0_100k | at most 8% | 1.9 / 1.8 / 1.2% high | 3.3 / 2.4 / 3.0% high | 1.9% high / 4.3 / 5.3% low | met |
+| f0 mismatch rows, 10 samples | at most 10% | worst 4.8 / 4.4 / 4.4% | | | met |
+| gain_100k | -2 to +1 dB | -0.36 dB | -0.50 dB | -0.37 dB | met |
+| lock_settle | at most 100 us | no value (20 kHz not settled by 150 us) | no value (timestep too small) | 40.5 to 42.5 us | open |
+| lock_overshoot | at most 20% | no value | no value | 3.0% | open |
+| noise | at most 300 uV | 207 uV | 192 uV | 227 uV | met (stretch 200 uV missed at tt and fast_hot) |
+| supply_current | at most 11 uA | 8.47 uA (7.55 transient plus 0.93 logic core) | | | met |
+| replica_swap_charge (own row) | at most 1% | 0.015% | 0.84% | 0.34% | met |
+| bank_charge (own row) | at most 0.5% | 0.016% | 0.0095% | 0.0034% | met |
+| bank_offset (own row) | at most 1% | 0.082% | 0.030% | 0.053% | met |
 
-Single-bench runs at tt (schematic), on the master before its repairs were merged: thd -52.0 dB with
-idd_ua 7.92 (6.99 uA transient plus 0.93 uA logic core from OpenSTA), from_enable -52.2 dB. The filter
-alone on a bench bias (`make biquad`, tt, final circuit): section Q 1.977, section peak gain -0.12 dB,
-unit tail for f0 = 100 kHz 237 nA.
+The slow_cold whole-circuit runs stop at their operating point (see `doc/failures.md`). The model,
+logic bench, reset test and flow rows are not built yet. The filter alone on a bench bias (`make biquad`,
+tt, an earlier run): section Q 1.977, section peak gain -0.12 dB, unit tail for f0 = 100 kHz 237 nA.
 
 ## Running it
 
