@@ -61,7 +61,7 @@ With the logic co-simulated, three more failures came up in the whole-circuit be
 |---|---|---|
 | thd stopped at 36.5 us and bands at 418 us with "timestep too small" on a clock edge (tt). | Trapezoidal ringing at the clock edges: with XSPICE devices present ngspice lowers trtol to 1, and the phase nets alternated by 0.1 mV from one time point to the next before the failure. | xmu 0.3 damps the ringing and `set xtrtol=7` restores the usual trtol. thd, bands and from_enable then ran to the end at tt, with about half the time points. |
 | The whole circuit's lock point moved with the integration settings: BIASP 0.7467 V with gear, 0.7424 V with trapezoidal at trtol 3 and 0.7236 V at trtol 7 (tt, 60 us). | The bank's switch charge (14% of the packet, see the tuning master) depends on how finely each edge is resolved. | Gone with the bank's repair: gear, trtol 3 and trtol 7 then agree within 0.3 mV. |
-| At slow_cold the whole circuit's operating point fails: gmin stepping, source stepping and the transient operating point all stop, with NaN at the non-overlap generator's new NOR nodes and at CHOP. | Not pinned down. It came with the bank's new phase gates: the earlier non-overlap generator converged at the same corner. | Open. Nodesets on those nodes, more stepping, gear and KLU did not help. A start from uic ran. |
+| At slow_cold the whole circuit's operating point fails: gmin stepping, source stepping and the transient operating point all stop, with NaN on every node by the end. | Not pinned down. It came with the bank's repair, and either half alone breaks it: the new phase gates with the earlier switches fail, and the 0.3 um switches with the earlier phase gates fail, while the earlier pair converges with the same options (3 us runs of the thd deck at slow_cold). The integration options are not the cause. | Open. Nodesets on those nodes, 1 GOhm from the NOR stacks' inner nodes to VDD, more stepping, gear and KLU did not help. A start from uic ran. |
 
 ## Control logic in the whole-circuit benches
 
