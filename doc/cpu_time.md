@@ -21,7 +21,7 @@ these figures.
 | the same | trapezoidal, xmu 0.3, reltol 1e-3 | 11890 | 182 s | the same |
 
 In the last three rows the locked unit tail read 240.0, 240.6 and 239.3 nA, so reltol 1e-3 with gear moves
-it by 0.25%. The master's benches (f0, lock, noise) now use gear at reltol 1e-3. The whole-circuit benches
+it by 0.25%. The master's benches (f0, lock, noise) now use gear at reltol 1e-3. chgtol 1e-16, which the bank bench needs for its femtocoulomb figures, moved the same tail by 0.2% (240.1 against 240.6 nA) at 2.4 times the CPU (6.5 against 2.7 minutes on an idle machine), so those benches keep the default. The whole-circuit benches
 use trapezoidal integration with xmu 0.3 and trtol 7, which also removed the "timestep too small" stops
 at tt (`doc/failures.md`). With the bank as it was, the lock point itself moved with these settings, and
 it agreed within 0.3 mV only after the bank's switch charge was removed.
