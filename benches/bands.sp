@@ -23,7 +23,10 @@ rin in_src in 10k
 
 * With XSPICE devices present ngspice lowers trtol to 1, so xtrtol below puts back the usual 7.
 * xmu 0.3 damps the trapezoidal ringing at clock edges, where runs stopped with timestep too small.
-.option reltol=1e-3 itl4=100 xmu=0.3
+* rshunt (1 TOhm from every node, leakage level) defines the stack nodes between off switches, where
+* the operating point failed at slow_cold. The other whole-circuit benches limit the step to 10 ns for
+* their slow_cold runs; this one runs at tt only, where 100 ns ran clean, and it is the longest run of CI.
+.option reltol=1e-3 itl4=100 xmu=0.3 rshunt=1e12
 .control
 set num_threads=1
 set xtrtol=7

@@ -6,23 +6,26 @@ f0: tuning master locked on each band from run, then the band-pass of the filter
 .include $ROOT/benches/master_sources.inc
 
 * reltol 1e-3 moves the locked tail by 0.25% against 1e-4 (100 kHz band, tt) at half the CPU time
-.option method=gear reltol=1e-3
+* rshunt: 1 TOhm from every node, leakage level, defines the stack nodes between off switches,
+* where the operating point failed at slow_cold. A 10 ns step limit keeps each Newton step short
+* at the slow phase edges, where slow_cold runs stopped with timestep too small (20 ns was not enough).
+.option method=gear reltol=1e-3 rshunt=1e12
 .control
 set num_threads=1
 save v(biasp) i(vtail_probe)
 
 * held bias: mean of the last 20 clock periods of each band, whose tail record the post checks
-tran 10n 150u 0 50n
+tran 10n 150u 0 10n
 meas tran biasp_20k avg v(biasp) from=130u to=150u
 wrdata f0_tail_20k.dat i(vtail_probe)
 alterparam mid_start = 1
 reset
-tran 10n 150u 0 50n
+tran 10n 150u 0 10n
 meas tran biasp_50k avg v(biasp) from=130u to=150u
 wrdata f0_tail_50k.dat i(vtail_probe)
 alterparam hi_start = 1
 reset
-tran 10n 150u 0 50n
+tran 10n 150u 0 10n
 meas tran biasp_100k avg v(biasp) from=130u to=150u
 wrdata f0_tail_100k.dat i(vtail_probe)
 

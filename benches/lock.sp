@@ -6,13 +6,16 @@ lock: tuning master from run on each band, then a 5% step of the clock frequency
 .include $ROOT/benches/master_sources.inc
 
 * reltol 1e-3 moves the locked tail by 0.25% against 1e-4 (100 kHz band, tt) at half the CPU time
-.option method=gear reltol=1e-3
+* rshunt: 1 TOhm from every node, leakage level, defines the stack nodes between off switches,
+* where the operating point failed at slow_cold. A 10 ns step limit keeps each Newton step short
+* at the slow phase edges, where slow_cold runs stopped with timestep too small (20 ns was not enough).
+.option method=gear reltol=1e-3 rshunt=1e12
 .control
 set num_threads=1
 save i(vtail_probe) v(xmaster.x) v(vcm) v(xmaster.phi2) v(xmaster.vint)
 
 * 20 kHz band
-tran 10n 210u 0 50n
+tran 10n 210u 0 10n
 let x_error = v(xmaster.x) - v(vcm)
 wrdata lock_20k.dat i(vtail_probe) x_error v(xmaster.phi2)
 meas tran vint_preset find v(xmaster.vint) at=9.9u
@@ -21,7 +24,7 @@ meas tran vint_locked avg v(xmaster.vint) from=130u to=150u
 * 50 kHz band
 alterparam mid_start = 1
 reset
-tran 10n 210u 0 50n
+tran 10n 210u 0 10n
 let x_error = v(xmaster.x) - v(vcm)
 wrdata lock_50k.dat i(vtail_probe) x_error v(xmaster.phi2)
 meas tran vint_preset find v(xmaster.vint) at=9.9u
@@ -30,7 +33,7 @@ meas tran vint_locked avg v(xmaster.vint) from=130u to=150u
 * 100 kHz band
 alterparam hi_start = 1
 reset
-tran 10n 210u 0 50n
+tran 10n 210u 0 10n
 let x_error = v(xmaster.x) - v(vcm)
 wrdata lock_100k.dat i(vtail_probe) x_error v(xmaster.phi2)
 meas tran vint_preset find v(xmaster.vint) at=9.9u

@@ -19,12 +19,14 @@ rin in_src in 10k
 
 * With XSPICE devices present ngspice lowers trtol to 1, so xtrtol below puts back the usual 7.
 * xmu 0.3 damps the trapezoidal ringing at clock edges, where runs stopped with timestep too small.
-.option reltol=1e-3 itl4=100 xmu=0.3
+* rshunt (1 TOhm from every node, leakage level) defines the stack nodes between off switches, where
+* the operating point failed at slow_cold; a 10 ns step limit stopped the slow_cold time-step failures (20 ns did not).
+.option reltol=1e-3 itl4=100 xmu=0.3 rshunt=1e12
 .control
 set num_threads=1
 set xtrtol=7
 save v(out) v(in_src) v(ready) i(vdd)
-tran 20n 250u 0 100n
+tran 20n 250u 0 10n
 meas tran idd_avg avg i(vdd) from=150u to=250u
 let idd_sim_ua = -idd_avg * 1e6
 print idd_sim_ua

@@ -108,9 +108,23 @@ def f0(arguments):
 def lock(arguments):
     settles, peaks, overshoots, ripples, errors = {}, {}, {}, {}, {}
     period = arguments.period
+    before = arguments.t_step - 10 * period
+    records = {}
+    # X first, on every band, so that it is printed even where a record has not settled
     for band in BANDS:
         time, (current, x_error, phase) = read_wrdata(run_folder() / f"lock_{band}.dat", 3)
-        before = arguments.t_step - 10 * period
+        records[band] = time, current
+        # X is read 10 ns before each fall of phi2: the end of phase 2, where the x switches open
+        # and the packet is fixed, but before the clock edge that ends it and swaps the chop,
+        # whose charge the row replica_swap_charge covers.
+        falling = np.nonzero((phase[:-1] > arguments.half) & (phase[1:] <= arguments.half))[0]
+        falling = falling[(time[falling] > before) & (time[falling] < arguments.t_step)]
+        if len(falling) == 0:
+            raise MeasureError(f"lock_{band}: no falling edge of phi2 before the step")
+        errors[band] = float(np.max(np.abs(np.interp(time[falling] - 10e-9, time, x_error)))) * 1e3
+        say(f"x_err_{band}_mv", errors[band])
+    say("x_err_mv", worst(errors)[1])
+    for band, (time, current) in records.items():
         centres, means = period_means(time, current, period, arguments.t_run, arguments.t_step)
         locked = settled_final(means, arguments.settled_periods)
         settles[band] = (settle_time(centres, means, 0.01, final=locked) - arguments.t_run) * 1e6
@@ -119,21 +133,14 @@ def lock(arguments):
         final = settled_final(after_means, arguments.settled_periods)
         overshoots[band] = overshoot_pct(after_means, locked, final)
         ripples[band] = ripple_pct(time, current, before, arguments.t_step)
-        falling = np.nonzero((phase[:-1] > arguments.half) & (phase[1:] <= arguments.half))[0]
-        falling = falling[(time[falling] > before) & (time[falling] < arguments.t_step)]
-        if len(falling) == 0:
-            raise MeasureError(f"lock_{band}: no falling edge of phi2 before the step")
-        errors[band] = float(np.max(np.abs(x_error[falling]))) * 1e3
         say(f"settle_{band}_us", settles[band])
         say(f"peak_{band}_pct", peaks[band])
         say(f"overshoot_{band}_pct", overshoots[band])
         say(f"ripple_{band}_pct", ripples[band])
-        say(f"x_err_{band}_mv", errors[band])
         say(f"iu_{band}_na", locked * 1e9)
     say("settle_us", worst(settles)[1])
     say("overshoot_pct", worst(overshoots)[1])
     say("ripple_pct", worst(ripples)[1])
-    say("x_err_mv", worst(errors)[1])
 
 
 def main(argv=None):

@@ -91,7 +91,11 @@ def test_lock_figures(run_folder, capsys):
     settled = 200e-9 * (1 - 0.5 * np.exp(-np.clip(time - 2e-6, 0, None) / tau))
     stepped = np.where(time < 100e-6, settled, settled * (1 + 0.05 * (1 - np.exp(-(time - 100e-6) / tau))))
     phase = np.where(np.sin(2 * np.pi * 1e6 * time) < 0, 1.2, 0.0)
-    error = np.full_like(time, -1e-3)
+    # X is 5 mV high through phase 1, 1 mV low through phase 2 and kicked 5 mV high by the chop
+    # swap in the last 3 ns before phi2 falls (phi2 is high from 0.5 to 1 us of each period)
+    within = np.mod(time, 1e-6)
+    error = np.where(phase > 0.6, -1e-3, 5e-3)
+    error[within > 0.997e-6] = 5e-3
     for band in ("20k", "50k", "100k"):
         write_columns(run_folder / f"lock_{band}.dat", time, stepped, error, phase)
     assert post.main(["lock", "--t-run", "2e-6", "--t-step", "100e-6"]) == 0

@@ -29,12 +29,15 @@ schematic at typical unless a corner is named.
 | The preset level was 10 to 68 mV under the lock point on the upper bands. | A narrow, long Mctl worked in moderate to strong inversion there, so vint reached 0.62 V, and the rhigh feed loses current as vint rises. | Mctl is 1/8 um, near weak inversion, with per-band rhigh branches. The feed still follows VDD, so the preset is 23 to 31 mV high at 1.32 V. |
 | The lock and f0 benches read the loop as settled while it still moved. The first lock figure (87 us) was taken against a final value 90 us after run, when the tail still moved by 2.5%, and the f0 bench held the bias 80 us after each band change. | A final value was taken at a fixed time, whatever the record did. | A final value is taken only where the period-mean tail moved less than 0.2% over its last 20 clock periods (drift between the two halves of that window, so the chop's alternation of odd and even periods is not read as movement), and the bench prints no figure otherwise. On the first circuit the f0 bench then gave no figure (1.44% still moving 80 us after run). |
 | The bank's charge error read 3.3% at fast_hot against a ten times slower clock. | Steady junction leakage of the switches on X counts ten times more a period at 100 kHz than at 1 MHz. | The bank bench adds a 200 kHz run and takes the leakage out as the term that scales with the period. |
-| The integrator's gain stayed near 50 dB after PMOS cascodes were added. | The NMOS mirror's rhigh self-bias drop was cut from 145 to 100 um, so the mirror device went into triode (VDS 80 mV). | About 0.15 V of VDS is kept under the cascode. The gain is still 59 to 64 dB, short of 70 dB (see the corner list in `signoff/pending`). |
+| The integrator's gain stayed near 50 dB after PMOS cascodes were added. | The NMOS mirror's rhigh self-bias drop was cut from 145 to 100 um, so the mirror device went into triode (VDS 80 mV). | About 0.15 V of VDS is kept under the cascode. The single-stage integrator still gave only 59 to 64 dB, short of 70 dB; the two-stage integrator that replaced it gives 94 to 105 dB (block runs at tt and slow_cold). |
 | With the 2/8 um tails and a base Cint of 1.2 pF together, the 20 kHz loop rang with a period of about 40 us and had not settled 80 us after run (tail 11 to 43 nA, tt). | The 25 units on BIASP grew from 0.46 to 1.9 pF, which puts the BIASP pole near 40 kHz at the 20 kHz bias, too close to the loop's unity gain. | Base Cint 2.4 pF (3.0 and 3.6 pF on the upper bands). The 20 kHz tail is then damped and settles in about 100 us at tt (a 20 kHz run of the lock deck alone). The 20 kHz preset rhigh grew from 730 to 1000 um, since the preset left the tail 37% high at 1.2 V. |
 | After the master's repairs f0 came out 13.7, 14.6 and 16.0% low at tt. With VREF at VCM the bank still put 1.96 fC a period into X on the 20 kHz band, 14% of the 22 mV packet, and the other groups lost the same share. | At the end of phase 2 the driven plate's vcm switch opened 0.35 ns before the x switch, so its channel charge reached X through the capacitor. The two switches on the x-side plate turned their NMOS and PMOS off in opposite order and left different charges there (the vcm switch alone left +1.1 mV). The switches were also five times wider than the time constant needs. | The driven plates' switches run from phases delayed by a long-channel inverter and open 1.8 to 6.5 ns after the x-side ones. The x switch is driven through a NOR of phi2_n, as the vcm switch on that plate is. The switches are 0.3/0.3 um a unit (48 ns at slow_cold). The charge at VREF = VCM is at most 0.08% of the packet at every corner (bank bench), and f0 at tt came out 2.0, 1.7 and 1.0% high in an f0 run of that bank. |
 | The bank bench could not see the constant charge of the entry above. | It compared two clock rates, and both share a charge that does not depend on the rate. | Runs at VREF = VCM on every band give the bank_offset row (at most 1% of the packet). |
 | bank_charge read 0.72% at slow_cold, and wider switches did not change it. | Numerical. The default chgtol (10 fC) is as large as the packet, and the slow clocks ran with a 10 ns maximum step against 2 ns at 1 MHz, so they read up to 0.85% less charge. | chgtol 1e-16 and the same 4 ns maximum step in every run of the bank bench: 0.01% at slow_cold. |
-| At tt, 1.32 V, the 20 kHz tail rang (+56%, -7.6%, +1.1%) and settled in 83.5 us, and the 100 kHz tail still moved 0.32% 150 us after run, so lock_settle has no figure. | The loop crosses at 13.9 kHz with 45 degrees of phase margin and 6 dB of gain margin (loop gain from an AC run of the master with the bank as its mean current). The replica's gate loop adds phase lag, and the single-stage integrator a pole near 75 kHz (by hand). | Open. A two-stage Miller integrator (Cint 3.6 pF, 4.2 pF on the upper bands) was tried in block runs: the loop crossed at 9 to 14 kHz with 62 to 72 degrees, the integrator gave 94 to 105 dB at tt and slow_cold, and the tail settled in 21.5 to 61.5 us wherever a figure came out. It is not in the circuit yet, because the lock runs with it stop with timestep too small at slow_cold on 50 and 100 kHz, and the whole circuit has not been run with it. |
+| At tt, 1.32 V, the 20 kHz tail rang (+56%, -7.6%, +1.1%) and settled in 83.5 us, and the 100 kHz tail still moved 0.32% 150 us after run, so lock_settle has no figure. | The loop crosses at 13.9 kHz with 45 degrees of phase margin and 6 dB of gain margin (loop gain from an AC run of the master with the bank as its mean current). The replica's gate loop adds phase lag, and the single-stage integrator a pole near 75 kHz (by hand). | A two-stage Miller integrator (Cint 3.6 pF, 4.2 pF on the upper bands, 1 pF Miller capacitor with a nulling rhigh). In block runs the loop crossed at 9 to 14 kHz with 62 to 72 degrees and the integrator gave 94 to 105 dB at tt and slow_cold. In lock runs of the whole master at tt it settles in 19.5 to 59.5 us with at most 0.30% overshoot after the clock step (`signoff sim ... lock --corner tt`). |
+| With the two-stage integrator, lock runs at slow_cold stopped with timestep too small on 50 and 100 kHz, and the earlier master stopped there too (2.7 and 75 us). | Not a fault of the circuit. At each stop the last accepted point is the start of phase 1: the starved inverter's slow ramp (slow2) lets the step grow to 10 to 20 ns, and then late2, the NOR gate and the phase buffers all switch inside one step. One Newton iterate of the PSP devices goes to NaN there and sticks (see the control logic below). | A 20 ns step limit in the master's benches (f0, lock, noise): every lock run at slow_cold then ran to the end. |
+| After PRESET the 20 kHz tail stalls near half its final value for about 30 us at slow_cold, 1.08 V, then overshoots by 70% and settles in 73.5 us; after the 5% clock step the 100 kHz tail at that corner creeps up by 14% with a time constant of about 25 us and has not settled 60 us later, so the lock bench gives no figure there. | Headroom. At 1.08 V, ss and 0 C the replica's tail PMOS has only 0.10 V across it on 100 kHz (its drain at 0.98 V), so the tail current depends on its drain and the loop's gain drops. | Open, with the corners. |
+| X was read 0.24 to 2.5 mV off VCM with the single-stage integrator, and 0.13 to 1.5 mV with the two-stage one (tt). | The bench read X on the last point before phi2 fell, which is after the clock edge that swaps the chop, so it caught the chop's kick on X (up to 0.55 mV at tt). Read at the end of phase 1 instead, X carries the ramp from the replica's current between packets (up to 1.7 mV on 100 kHz), which no packet sees. | X is read 10 ns before phi2 falls: at most 0.05 mV at tt and 0.12 mV at slow_cold with the two-stage integrator. The chop's kick is the replica_swap_charge row. |
 | After PRESET the tail rebounds 58 to 109% above its final value, and at slow_cold, 1.08 V it stalls for about 20 us. | In the replica. X sits balanced while the tail is 45% low, and the two chop phases differ by about 17 nA. The replica's gate-driver OTA runs on one tail unit (12 to 20 nA) into a 0.94 pF Miller capacitor, so it slews for about 20 us after EN, longer than the 8-cycle PRESET (estimate by hand). | Open: a fixed bias or a preset for the replica's mirror gate. |
 | The replica's gate driver, a differential stage with a diode load, had so little gain that its sense node sat 10 to 18 mV under VCM and a chop swap moved 2.9% (tt) to 5.4% (fast_hot) of the 20 kHz packet into X. | A diode load gives a gain near one. | A five-transistor OTA of 50 dB (tt, 20 kHz bias) drives the mirror gate. Sense now sits within 0.35 mV of VCM at every corner. |
 | The OTA's gate loop first had about 0 degrees of phase margin. | Both of its poles sit at high-impedance nodes. | A Miller capacitor in series with an rhigh from sense to the mirror gate: 44 degrees or more on 20 kHz at every corner and 64 degrees or more on 100 kHz at tt and slow_cold. |
@@ -55,13 +58,14 @@ edges. A clock buffer at the CLK input was not tried.
 | Every transient with the standard-cell logic stops with "timestep too small" at a node on a clock edge (CLK or EN in the whole circuit, a stack node such as net12 inside a flip-flop when the sources are ideal). This is still open. | Not pinned down. It was reproduced with four sg13g2_dfrbpq_1 toggle flops alone. With `set ngdebug` every failure first reports a node as NaN, and the whole solution vector is NaN, so one Newton iterate of the PSP devices has gone to NaN. ngspice evaluates OSDI devices at the previous iterate and does not fall back to the last accepted point, so each shorter step starts from NaN again until the step vanishes. No NaN was found in DC sweeps of a single kit device, and the initial operating point hits the same NaN on its first direct attempt (gmin stepping rescues it). gmin has no effect on the OSDI devices. | None yet. Gear and trapezoidal integration, reltol 1e-3 and 1e-4, itl4 up to 500, trtol 1 to 20, gmin, rshunt, cshunt, 3 and 10 fF on every logic net, KLU and pivoting options, `noopiter`, a 5 ns and a 20 ns step limit, rshunt down to 1e5, and two other flop cells all fail within 200 us. Only 1 ns PWL clock edges with gear, reltol 1e-4 and trtol 1 ran 200 us clean, at about 1 s per simulated us for four flops; on the whole circuit that recipe fails at the operating point. The whole-circuit benches keep trapezoidal integration with `itl4=100 trtol=20`, which lasted longest, and their rows stay in `signoff/pending`. |
 | A first 20 us run of the whole circuit took 15 s per simulated us. | Each edge of the logic forces about 1,350 PSP devices through 5 to 20 Newton iterations, and gear with reltol 1e-4 took many short steps. | Trapezoidal integration with the options above cut it to 3.7 s per simulated us, and the whole-circuit benches were shortened to fit (see `doc/cpu_time.md`). |
 
-With the logic co-simulated, three more failures came up in the whole-circuit benches.
+With the logic co-simulated, four more failures came up in the whole-circuit benches.
 
 | failure | cause | fix |
 |---|---|---|
 | thd stopped at 36.5 us and bands at 418 us with "timestep too small" on a clock edge (tt). | Trapezoidal ringing at the clock edges: with XSPICE devices present ngspice lowers trtol to 1, and the phase nets alternated by 0.1 mV from one time point to the next before the failure. | xmu 0.3 damps the ringing and `set xtrtol=7` restores the usual trtol. thd, bands and from_enable then ran to the end at tt, with about half the time points. |
 | The whole circuit's lock point moved with the integration settings: BIASP 0.7467 V with gear, 0.7424 V with trapezoidal at trtol 3 and 0.7236 V at trtol 7 (tt, 60 us). | The bank's switch charge (14% of the packet, see the tuning master) depends on how finely each edge is resolved. | Gone with the bank's repair: gear, trtol 3 and trtol 7 then agree within 0.3 mV. |
-| At slow_cold the whole circuit's operating point fails: gmin stepping, source stepping and the transient operating point all stop, with NaN on every node by the end. | Not pinned down. It came with the bank's repair, and either half alone breaks it: the new phase gates with the earlier switches fail, and the 0.3 um switches with the earlier phase gates fail, while the earlier pair converges with the same options (3 us runs of the thd deck at slow_cold). The integration options are not the cause. | Open. Nodesets on those nodes, 1 GOhm from the NOR stacks' inner nodes to VDD, more stepping, gear and KLU did not help. A start from uic ran. |
+| At slow_cold the whole circuit's operating point fails: gmin stepping, source stepping and the transient operating point all stop, with NaN on every node by the end. | Most likely leakage-only nodes: with EN low every switch and gate stack is off, and the nodes between two off devices (the phase gates' NOR and NAND stacks, the integrator's and the replica's inner nodes) are held only by leakage, femtoamperes at ss and 0 C. Newton on the kit's PSP devices, which have no voltage limiting, wanders off on them. The bank's repair added more such stacks, which would explain why either half of it was enough to break the point. | rshunt = 1 TOhm in every bench that holds the master: a leakage-level path (0.5 pA at X against a 20 kHz packet current of 14 nA). The slow_cold operating point then converges in 4 s. Nodesets on the stack nodes, 1 GOhm from the NOR stacks' inner nodes to VDD, more stepping, gear, gmin 1e-10 and KLU had not helped. |
+| With that operating point, the slow_cold whole-circuit transient stopped at 4.1 to 8.5 us with timestep too small, with 100 and 20 ns step limits, trapezoidal or gear. | The same phase-1 edge as in the master's lock runs (tuning master above). | A 10 ns step limit in thd, bands and from_enable. It costs about 20% more CPU than 100 ns at tt (30 us runs of the thd deck). |
 
 ## Control logic in the whole-circuit benches
 
