@@ -19,11 +19,24 @@ these figures.
 | tuning master alone, 100 kHz, 100 us | gear, reltol 1e-4 | 48069 | 440 s | scratch copy of the f0 deck, 6 to 8 processes busy |
 | the same | gear, reltol 1e-3 | 17019 | 218 s | the same |
 | the same | trapezoidal, xmu 0.3, reltol 1e-3 | 11890 | 182 s | the same |
+| whole circuit, first 30 us from EN, tt (two-stage integrator not yet in) | trapezoidal, xmu 0.3, trtol 7, 100 ns step limit | | 84.5 s | scratch copy of the thd deck, 6 to 8 processes busy |
+| the same | the same with rshunt 1e12 and a 20 ns step limit | | 93.4 s | the same |
+| whole circuit, first 30 us from EN, slow_cold, rshunt 1e12 | trapezoidal, xmu 0.3, trtol 7, 20 ns step limit | | 126 s | the same |
+| the same | 10 ns step limit | | 137 s | the same |
+| the same | gear, 20 ns step limit | | 189 s | the same |
+| tuning master alone, 20 kHz, slow_cold, 60 us | gear, reltol 1e-3, 50 ns step limit | 7720 | 148 s | scratch copy of the lock deck, 6 to 8 processes busy |
+| the same | 5 ns step limit | 16818 | 180 s | the same |
+| the same | 50 ns step limit, reltol 1e-4 | 19542 | 269 s | the same |
+| whole circuit with the two-stage integrator, 250 us from EN on 100 kHz, slow_cold | trapezoidal, xmu 0.3, trtol 7, rshunt 1e12, 10 ns step limit | | 917 s | scratch copy of the thd deck, 8 processes busy |
 
 In the last three rows the locked unit tail read 240.0, 240.6 and 239.3 nA, so reltol 1e-3 with gear moves
 it by 0.25%. The master's benches (f0, lock, noise) now use gear at reltol 1e-3. chgtol 1e-16, which the bank bench needs for its femtocoulomb figures, moved the same tail by 0.2% (240.1 against 240.6 nA) at 2.4 times the CPU (6.5 against 2.7 minutes on an idle machine), so those benches keep the default. The whole-circuit benches
 use trapezoidal integration with xmu 0.3 and trtol 7, which also removed the "timestep too small" stops
-at tt (`doc/failures.md`). With the bank as it was, the lock point itself moved with these settings, and
+at tt (`doc/failures.md`). The slow_cold runs need more (`doc/failures.md`): every bench that holds the
+master has rshunt 1e12 for its operating point, and thd, from_enable, f0, lock and noise limit the step to
+10 ns, since 20 ns still stopped an f0 and a thd run at slow_cold. A short step costs less than the number
+of time points suggests, because each step then converges in fewer Newton iterations: twice the points
+cost 22% more CPU in the master. bands runs at tt only and keeps its 100 ns limit. With the bank as it was, the lock point itself moved with these settings, and
 it agreed within 0.3 mV only after the bank's switch charge was removed.
 
 ## Bench lengths
