@@ -116,7 +116,8 @@ a row that is still in ``signoff/pending``.
        the switches are 0.3/0.3 um a unit (48 ns at slow_cold).
      - ``bank`` rows bank_charge and bank_offset at every corner (clean-clone run of this circuit: charge error 0.016, 0.0095 and 0.0034%, offset 0.082, 0.030 and
        0.053% at tt, slow_cold and fast_hot); f0 rows at every
-       corner: 1.9, 1.8 and 1.2% at tt, 3.3, 2.4 and 3.0% at slow_cold, 1.9, 4.3 and 5.3% at fast_hot
+       corner: 2.5, 2.7 and 2.4% high at tt, 4.0, 3.5 and 4.9% high at slow_cold, 0.4, 1.5 and 1.3% high
+       at fast_hot
    * - C2
      - tt, 100 kHz. The loop settled with a 20 us tail, the lock bench took its final value while
        the tail still moved by 2.5% (87.5 us read, 118.5 us true), and f0 was held on a moving bias.
@@ -124,17 +125,22 @@ a row that is still in ``signoff/pending``.
      - Preset near each band's own lock point, per-band Cint, and the settled-record rule: a final
        value only where the period-mean tail drifted less than 0.2% over its last 20 periods, else no
        figure.
-     - lock ``settle_us`` and ``peak_*_pct`` (open: at tt the 20 kHz tail still moves 0.23 to 0.42% 150 us
-       after run, slow_cold stops with timestep too small, fast_hot settles in 40.5 to 42.5 us); f0 ``iu_*_na`` (every band settled in
-       the f0 records at every corner and in all 10 samples); tests of ``settled_final``
+     - lock ``settle_us`` and ``peak_*_pct``: with the two-stage integrator 51.5 to 59.5 us at tt, 49.5 to 55.5 us
+       at fast_hot and 31.5 us at slow_cold, 1.32 V; at slow_cold, 1.08 V the 100 kHz tail has not
+       settled 60 us after the clock step (tail headroom, open); f0 ``iu_*_na``
+       (every band settled in the f0 records at every corner and in all 10 samples); tests of
+       ``settled_final``
    * - C3
      - fast_hot, 100 kHz. The integrator's gain fell from 192 to 25 at the top of the output range,
        and X settled 2.27 mV under VCM, 6.1% of f0.
      - costs f0_100k at fast_hot
-     - PMOS cascodes on the input pair over the self-biased NMOS cascode mirror. 59 to 64 dB at tt
-       over vint of 0.25 to 0.5 V, short of 70 dB. A two-stage integrator gave 94 to 105 dB at tt
-       and slow_cold in block runs, but stops the slow_cold lock runs, and is not in the circuit.
-     - lock ``x_err_mv`` at every corner (open)
+     - A two-stage Miller integrator: PMOS-input cascoded first stage, NMOS common-source second
+       stage, 1 pF Miller capacitor with a nulling rhigh, Cint 3.6 pF (4.2 pF on 50 and 100 kHz).
+       94 to 105 dB at tt and slow_cold in block runs. The single-stage cascoded OTA before it gave
+       59 to 64 dB. X is read 10 ns before phi2 falls, where the x switches open, and before the
+       clock edge that swaps the chop.
+     - lock ``x_err_mv`` at every corner: 0.008 to 0.063 mV at tt, 0.009 to 0.118 mV at
+       slow_cold, 0.059 to 0.086 mV at fast_hot
    * - C4
      - tt, 20 kHz. Compression and a 2.9% chop swap charge pushed f0 up together, and the 1/4 um
        tails matched to 2.7% sigma.
@@ -150,23 +156,24 @@ a row that is still in ``signoff/pending``.
      - function_typ, function_corners, thd_100k and supply_current unmeasured
      - The logic's gate-level netlist runs in Icarus through d_cosim, with its output buffers on
        transistors, and the logic core's current comes from OpenSTA on the run's own VCD.
-     - thd, bands and from_enable at every corner they run: thd_db -52.4 at tt with idd_ua 8.47,
-       -53.7 at fast_hot; bands thd_worst_db -48.9; from_enable -49.0 at tt and -47.6 at fast_hot.
-       At slow_cold the whole circuit's operating point fails (open)
+     - thd, bands and from_enable at every corner they run: thd_db -52.5 at tt with idd_ua 9.06, -41.0 at
+       slow_cold and -52.5 at fast_hot; bands thd_worst_db -48.9; from_enable -49.0 at tt, -49.2 at
+       slow_cold and -47.8 at fast_hot. The slow_cold runs need rshunt for their operating point and
+       a 10 ns step limit (``doc/failures.md``)
    * - P1
      - 20 kHz from EN. READY needs 512 cycles, so a 450 us from_enable run ends before READY.
      - function_corners prints no figure
      - from_enable runs 625 us and bands 1075 us, and each judged window must lie where READY is
        high, or the post fails.
      - from_enable ``thd_db`` and bands ``thd_worst_db``, judged after READY; ``doc/cpu_time.md``
-       (the clean-clone CI took 64.5 minutes, not the planned 30)
+       (the clean-clone CI took 79 minutes, not the planned 30)
    * - P2
      - Mismatch, 20 kHz. Every offset-like term grows as 1/dV, and the stack passes 10% below
        about 19 mV.
      - f0 mismatch rows
      - dV = 22 mV, the flat minimum of the worst 20 kHz stack (8.4% against 8.5% at 25 mV and 8.6% at
        18 mV, worked from the first circuit's terms), with the integrator pair kept at 200 um2.
-     - f0 mismatch rows at 22 mV: at most 4.8, 4.4 and 4.4% over the 10 samples
+     - f0 mismatch rows at 22 mV: at most 5.1, 5.6 and 5.0% over the 10 samples (two-stage integrator)
    * - P3
      - EN rising. X was released with EN, so the preset's charge on Cint came out of Chold when
        PRESET ended, and the 20 kHz tail overshot to twice its final value.

@@ -69,24 +69,25 @@ fast_hot is ff at 1.32 V and 70 C with bcs passives.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| thd_100k | at most -40 dB | -52.4 dB | no value | -53.7 dB | open |
-| function_typ (bands) | at most -40 dB | -48.9 dB (100 / 50 / 20 kHz: -52.4 / -51.3 / -48.9) | | | met |
-| function_corners (from_enable) | at most -40 dB | -49.0 dB | no value | -47.6 dB | open |
-| f0_100k_typ | at most 3% | 1.2% high | | | met |
-| f0_20k / f0_50k / f0_100k | at most 8% | 1.9 / 1.8 / 1.2% high | 3.3 / 2.4 / 3.0% high | 1.9% high / 4.3 / 5.3% low | met |
-| f0 mismatch rows, 10 samples | at most 10% | worst 4.8 / 4.4 / 4.4% | | | met |
-| gain_100k | -2 to +1 dB | -0.36 dB | -0.50 dB | -0.37 dB | met |
-| lock_settle | at most 100 us | no value (20 kHz not settled by 150 us) | no value (timestep too small) | 40.5 to 42.5 us | open |
-| lock_overshoot | at most 20% | no value | no value | 3.0% | open |
+| thd_100k | at most -40 dB | -52.5 dB | -41.0 dB | -52.5 dB | met |
+| function_typ (bands) | at most -40 dB | -48.9 dB (100 / 50 / 20 kHz: -52.5 / -51.7 / -48.9) | | | met |
+| function_corners (from_enable) | at most -40 dB | -49.0 dB | -49.2 dB | -47.8 dB | met |
+| f0_100k_typ | at most 3% | 2.4% high | | | met |
+| f0_20k / f0_50k / f0_100k | at most 8% | 2.5 / 2.7 / 2.4% high | 4.0 / 3.5 / 4.9% high | 0.4 / 1.5 / 1.3% high | met |
+| f0 mismatch rows, 10 samples | at most 10% | worst 5.1 / 5.6 / 5.0% | | | met |
+| gain_100k | -2 to +1 dB | -0.36 dB | -0.52 dB | -0.40 dB | met |
+| lock_settle | at most 100 us | 51.5 to 59.5 us | no value at 1.08 V (100 kHz not settled after the clock step); 31.5 us at 1.32 V | 49.5 to 55.5 us | open |
+| lock_overshoot | at most 20% | 0.22% | no value | 0.91% | open |
 | noise | at most 300 uV | 207 uV | 192 uV | 227 uV | met (stretch 200 uV missed at tt and fast_hot) |
-| supply_current | at most 11 uA | 8.47 uA (7.55 transient plus 0.93 logic core) | | | met |
+| supply_current | at most 11 uA | 9.06 uA (8.13 transient plus 0.93 logic core) | | | met |
 | replica_swap_charge (own row) | at most 1% | 0.015% | 0.84% | 0.34% | met |
 | bank_charge (own row) | at most 0.5% | 0.016% | 0.0095% | 0.0034% | met |
 | bank_offset (own row) | at most 1% | 0.082% | 0.030% | 0.053% | met |
 
-The slow_cold whole-circuit runs stop at their operating point (see `doc/failures.md`). The model,
-logic bench, reset test and flow rows are not built yet. The filter alone on a bench bias (`make biquad`,
-tt, an earlier run): section Q 1.977, section peak gain -0.12 dB, unit tail for f0 = 100 kHz 237 nA.
+The lock bench also prints X's distance from VCM at the end of phase 2 (x_err_mv): at most 0.063 mV at
+tt, 0.12 mV at slow_cold and 0.086 mV at fast_hot. The model, logic bench, reset test and flow rows are
+not built yet. The filter alone on a bench bias (`make biquad`, tt, an earlier run): section Q 1.977,
+section peak gain -0.12 dB, unit tail for f0 = 100 kHz 237 nA.
 
 ## Running it
 

@@ -36,7 +36,8 @@ at tt (`doc/failures.md`). The slow_cold runs need more (`doc/failures.md`): eve
 master has rshunt 1e12 for its operating point, and thd, from_enable, f0, lock and noise limit the step to
 10 ns, since 20 ns still stopped an f0 and a thd run at slow_cold. A short step costs less than the number
 of time points suggests, because each step then converges in fewer Newton iterations: twice the points
-cost 22% more CPU in the master. bands runs at tt only and keeps its 100 ns limit. With the bank as it was, the lock point itself moved with these settings, and
+cost 22% more CPU in the master. bands has the 10 ns limit too: with 100 ns it stopped at 992.5 us at tt
+in a clean-clone run of the two-stage integrator. With the bank as it was, the lock point itself moved with these settings, and
 it agreed within 0.3 mV only after the bank's switch charge was removed.
 
 ## Bench lengths
@@ -51,8 +52,29 @@ it agreed within 0.3 mV only after the bank's switch charge was removed.
 | noise | 80 us of master on 100 kHz and one .noise sweep | 20 minutes |
 | bank, master_chop | a few tens of us of the bank and of the replica alone | 10 minutes |
 
-The lock and f0 records stay at 150 us before the hold window or the clock step, since a 110 us record
-failed the settled-record rule at slow_cold, 1.08 V on 20 kHz in a block run. bands is the longest single run, about
-an hour with every core busy, so it bounds the wall time of CI whatever the number of cores. The clean-clone
-`.ci/run` of this circuit took 64.5 minutes of wall time and 470 minutes of CPU on 8 cores, so the plan's
-30 minutes for the whole of CI is not met: even a perfect spread of that load would take about an hour.
+The lock and f0 records stay at 150 us before the hold window or the clock step: with the two-stage
+integrator the 20 kHz tail at slow_cold, 1.08 V settles only 73.5 us after run, and the settled-record
+rule then needs 20 flat periods after that. bands is the longest single run, about an hour with every core
+busy, so it bounds the wall time of CI whatever the number of cores.
+
+## Clean-clone CI
+
+The clean-clone `.ci/run` of the two-stage integrator (10 ns step limits, rshunt) took 79.2 minutes of wall
+time and 585 minutes of CPU on 8 cores, every core busy for most of it. The earlier circuit took 64.5 and
+470 minutes. Each bench's CPU in that run, one process a corner or sample:
+
+| bench | minutes a run |
+|---|---|
+| bands (tt) | 57 |
+| from_enable | 33 to 38 |
+| lock (9 runs: 3 corners, 3 supplies) | 17 to 23 |
+| f0 (3 corners and 10 samples) | 12 to 16 |
+| thd | 12 to 16 |
+| noise, bank | 1 to 2 |
+| master_chop | under 1 |
+
+The plan's 30 minutes for the whole of CI, and the 35 minutes at most, are not met: bands alone takes
+57 minutes under that load, and a perfect spread of 585 CPU minutes over 8 cores would still take 73.
+Both are set by the whole circuit's cost per simulated microsecond (about 3.2 s with every core busy; the
+tuning master alone costs about 2.2 s in its own benches, table above) and by the READY counts, which fix the lengths of bands and
+from_enable. Neither has been cut yet.

@@ -34,10 +34,10 @@ schematic at typical unless a corner is named.
 | After the master's repairs f0 came out 13.7, 14.6 and 16.0% low at tt. With VREF at VCM the bank still put 1.96 fC a period into X on the 20 kHz band, 14% of the 22 mV packet, and the other groups lost the same share. | At the end of phase 2 the driven plate's vcm switch opened 0.35 ns before the x switch, so its channel charge reached X through the capacitor. The two switches on the x-side plate turned their NMOS and PMOS off in opposite order and left different charges there (the vcm switch alone left +1.1 mV). The switches were also five times wider than the time constant needs. | The driven plates' switches run from phases delayed by a long-channel inverter and open 1.8 to 6.5 ns after the x-side ones. The x switch is driven through a NOR of phi2_n, as the vcm switch on that plate is. The switches are 0.3/0.3 um a unit (48 ns at slow_cold). The charge at VREF = VCM is at most 0.08% of the packet at every corner (bank bench), and f0 at tt came out 2.0, 1.7 and 1.0% high in an f0 run of that bank. |
 | The bank bench could not see the constant charge of the entry above. | It compared two clock rates, and both share a charge that does not depend on the rate. | Runs at VREF = VCM on every band give the bank_offset row (at most 1% of the packet). |
 | bank_charge read 0.72% at slow_cold, and wider switches did not change it. | Numerical. The default chgtol (10 fC) is as large as the packet, and the slow clocks ran with a 10 ns maximum step against 2 ns at 1 MHz, so they read up to 0.85% less charge. | chgtol 1e-16 and the same 4 ns maximum step in every run of the bank bench: 0.01% at slow_cold. |
-| At tt, 1.32 V, the 20 kHz tail rang (+56%, -7.6%, +1.1%) and settled in 83.5 us, and the 100 kHz tail still moved 0.32% 150 us after run, so lock_settle has no figure. | The loop crosses at 13.9 kHz with 45 degrees of phase margin and 6 dB of gain margin (loop gain from an AC run of the master with the bank as its mean current). The replica's gate loop adds phase lag, and the single-stage integrator a pole near 75 kHz (by hand). | A two-stage Miller integrator (Cint 3.6 pF, 4.2 pF on the upper bands, 1 pF Miller capacitor with a nulling rhigh). In block runs the loop crossed at 9 to 14 kHz with 62 to 72 degrees and the integrator gave 94 to 105 dB at tt and slow_cold. In lock runs of the whole master at tt it settles in 19.5 to 59.5 us with at most 0.30% overshoot after the clock step (`signoff sim ... lock --corner tt`). |
-| With the two-stage integrator, lock runs at slow_cold stopped with timestep too small on 50 and 100 kHz, and the earlier master stopped there too (2.7 and 75 us). | Not a fault of the circuit. At each stop the last accepted point is the start of phase 1: the starved inverter's slow ramp (slow2) lets the step grow to 10 to 20 ns, and then late2, the NOR gate and the phase buffers all switch inside one step. One Newton iterate of the PSP devices goes to NaN there and sticks (see the control logic below). | A 20 ns step limit in the master's benches (f0, lock, noise): every lock run at slow_cold then ran to the end. |
+| At tt, 1.32 V, the 20 kHz tail rang (+56%, -7.6%, +1.1%) and settled in 83.5 us, and the 100 kHz tail still moved 0.32% 150 us after run, so lock_settle has no figure. | The loop crosses at 13.9 kHz with 45 degrees of phase margin and 6 dB of gain margin (loop gain from an AC run of the master with the bank as its mean current). The replica's gate loop adds phase lag, and the single-stage integrator a pole near 75 kHz (by hand). | A two-stage Miller integrator (Cint 3.6 pF, 4.2 pF on the upper bands, 1 pF Miller capacitor with a nulling rhigh). In block runs the loop crossed at 9 to 14 kHz with 62 to 72 degrees and the integrator gave 94 to 105 dB at tt and slow_cold. In the clean-clone run of this circuit the tail settles in 19.5 to 59.5 us at tt and 29.5 to 55.5 us at fast_hot, with at most 0.98% overshoot after the clock step. |
+| With the two-stage integrator, lock runs at slow_cold stopped with timestep too small on 50 and 100 kHz, and the earlier master stopped there too (2.7 and 75 us). | Not a fault of the circuit. At each stop the last accepted point is the start of phase 1: the starved inverter's slow ramp (slow2) lets the step grow to 10 to 20 ns, and then late2, the NOR gate and the phase buffers all switch inside one step. One Newton iterate of the PSP devices goes to NaN there and sticks (see the control logic below). | A step limit in the master's benches (f0, lock, noise). With 20 ns every lock run at slow_cold ran to the end, but an f0 run there still stopped at 6.0 us; with 10 ns every slow_cold run of the clean-clone CI ran to the end. |
 | After PRESET the 20 kHz tail stalls near half its final value for about 30 us at slow_cold, 1.08 V, then overshoots by 70% and settles in 73.5 us; after the 5% clock step the 100 kHz tail at that corner creeps up by 14% with a time constant of about 25 us and has not settled 60 us later, so the lock bench gives no figure there. | Headroom. At 1.08 V, ss and 0 C the replica's tail PMOS has only 0.10 V across it on 100 kHz (its drain at 0.98 V), so the tail current depends on its drain and the loop's gain drops. | Open, with the corners. |
-| X was read 0.24 to 2.5 mV off VCM with the single-stage integrator, and 0.13 to 1.5 mV with the two-stage one (tt). | The bench read X on the last point before phi2 fell, which is after the clock edge that swaps the chop, so it caught the chop's kick on X (up to 0.55 mV at tt). Read at the end of phase 1 instead, X carries the ramp from the replica's current between packets (up to 1.7 mV on 100 kHz), which no packet sees. | X is read 10 ns before phi2 falls: at most 0.05 mV at tt and 0.12 mV at slow_cold with the two-stage integrator. The chop's kick is the replica_swap_charge row. |
+| X was read 0.24 to 2.5 mV off VCM with the single-stage integrator, and 0.13 to 1.5 mV with the two-stage one (tt). | The bench read X on the last point before phi2 fell, which is after the clock edge that swaps the chop, so it caught the chop's kick on X (up to 0.55 mV at tt). Read at the end of phase 1 instead, X carries the ramp from the replica's current between packets (up to 1.7 mV on 100 kHz), which no packet sees. | X is read 10 ns before phi2 falls: with the two-stage integrator at most 0.063 mV at tt, 0.12 mV at slow_cold and 0.086 mV at fast_hot (clean-clone run). The chop's kick is the replica_swap_charge row. |
 | After PRESET the tail rebounds 58 to 109% above its final value, and at slow_cold, 1.08 V it stalls for about 20 us. | In the replica. X sits balanced while the tail is 45% low, and the two chop phases differ by about 17 nA. The replica's gate-driver OTA runs on one tail unit (12 to 20 nA) into a 0.94 pF Miller capacitor, so it slews for about 20 us after EN, longer than the 8-cycle PRESET (estimate by hand). | Open: a fixed bias or a preset for the replica's mirror gate. |
 | The replica's gate driver, a differential stage with a diode load, had so little gain that its sense node sat 10 to 18 mV under VCM and a chop swap moved 2.9% (tt) to 5.4% (fast_hot) of the 20 kHz packet into X. | A diode load gives a gain near one. | A five-transistor OTA of 50 dB (tt, 20 kHz bias) drives the mirror gate. Sense now sits within 0.35 mV of VCM at every corner. |
 | The OTA's gate loop first had about 0 degrees of phase margin. | Both of its poles sit at high-impedance nodes. | A Miller capacitor in series with an rhigh from sense to the mirror gate: 44 degrees or more on 20 kHz at every corner and 64 degrees or more on 100 kHz at tt and slow_cold. |
@@ -65,7 +65,7 @@ With the logic co-simulated, four more failures came up in the whole-circuit ben
 | thd stopped at 36.5 us and bands at 418 us with "timestep too small" on a clock edge (tt). | Trapezoidal ringing at the clock edges: with XSPICE devices present ngspice lowers trtol to 1, and the phase nets alternated by 0.1 mV from one time point to the next before the failure. | xmu 0.3 damps the ringing and `set xtrtol=7` restores the usual trtol. thd, bands and from_enable then ran to the end at tt, with about half the time points. |
 | The whole circuit's lock point moved with the integration settings: BIASP 0.7467 V with gear, 0.7424 V with trapezoidal at trtol 3 and 0.7236 V at trtol 7 (tt, 60 us). | The bank's switch charge (14% of the packet, see the tuning master) depends on how finely each edge is resolved. | Gone with the bank's repair: gear, trtol 3 and trtol 7 then agree within 0.3 mV. |
 | At slow_cold the whole circuit's operating point fails: gmin stepping, source stepping and the transient operating point all stop, with NaN on every node by the end. | Most likely leakage-only nodes: with EN low every switch and gate stack is off, and the nodes between two off devices (the phase gates' NOR and NAND stacks, the integrator's and the replica's inner nodes) are held only by leakage, femtoamperes at ss and 0 C. Newton on the kit's PSP devices, which have no voltage limiting, wanders off on them. The bank's repair added more such stacks, which would explain why either half of it was enough to break the point. | rshunt = 1 TOhm in every bench that holds the master: a leakage-level path (0.5 pA at X against a 20 kHz packet current of 14 nA). The slow_cold operating point then converges in 4 s. Nodesets on the stack nodes, 1 GOhm from the NOR stacks' inner nodes to VDD, more stepping, gear, gmin 1e-10 and KLU had not helped. |
-| With that operating point, the slow_cold whole-circuit transient stopped at 4.1 to 8.5 us with timestep too small, with 100 and 20 ns step limits, trapezoidal or gear. | The same phase-1 edge as in the master's lock runs (tuning master above). | A 10 ns step limit in thd, bands and from_enable. It costs about 20% more CPU than 100 ns at tt (30 us runs of the thd deck). |
+| With that operating point, the slow_cold whole-circuit transient stopped at 4.1 to 8.5 us with timestep too small, with 100 and 20 ns step limits, trapezoidal or gear. | The same phase-1 edge as in the master's lock runs (tuning master above). | A 10 ns step limit in thd, bands and from_enable. It costs about 20% more CPU than 100 ns at tt (30 us runs of the thd deck). bands, which runs at tt only, first kept 100 ns and stopped at 992.5 us with timestep too small in a clean-clone run. |
 
 ## Control logic in the whole-circuit benches
 
