@@ -78,3 +78,10 @@ The plan's 30 minutes for the whole of CI, and the 35 minutes at most, are not m
 Both are set by the whole circuit's cost per simulated microsecond (about 3.2 s with every core busy; the
 tuning master alone costs about 2.2 s in its own benches, table above) and by the READY counts, which fix the lengths of bands and
 from_enable. Neither has been cut yet.
+
+One place to look, measured but not tried in the circuit: the filter cells' load mirrors are stacks of
+eight 0.15/0.75 um segments a side, 288 of the whole circuit's roughly 650 MOSFETs. In a DC run of one
+gm_cell at the 100 kHz bias (BIASP 0.72 V, tt, output held at VCM; a scratch deck), four 1.5 um segments
+gave 41.6 dB of cell gain against 43.4 dB for eight, two 3 um segments 39.7 dB and one 6 um device 38.0
+dB, with the same 1.60 uS. Four segments would take 144 devices out, at 1.8 dB of cell gain, which moves
+each section's Q and would need the filter re-run on every band.
