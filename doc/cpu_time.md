@@ -83,5 +83,9 @@ One place to look, measured but not tried in the circuit: the filter cells' load
 eight 0.15/0.75 um segments a side, 288 of the whole circuit's roughly 650 MOSFETs. In a DC run of one
 gm_cell at the 100 kHz bias (BIASP 0.72 V, tt, output held at VCM; a scratch deck), four 1.5 um segments
 gave 41.6 dB of cell gain against 43.4 dB for eight, two 3 um segments 39.7 dB and one 6 um device 38.0
-dB, with the same 1.60 uS. Four segments would take 144 devices out, at 1.8 dB of cell gain, which moves
-each section's Q and would need the filter re-run on every band.
+dB, with the same 1.60 uS. Four segments would take 144 devices out, at 1.8 dB of cell gain. In the biquad bench at tt
+(`signoff sim ... biquad --corner tt` on a scratch copy) the section Q went from 1.977 to 1.959 and the
+section peak gain from -0.12 to -0.20 dB, with f0 unchanged at 99.99 kHz. The first 30 us of the thd deck
+at tt took 65 s of CPU with four segments against 90 s with eight (scratch copies of the clean-clone run's
+deck, 4 processes busy), 27% less. The replica's stacks, which copy the cell's, were left at eight. This is
+not in the circuit yet: it moves the section Q and the filter gain, so every row would have to be re-run.
