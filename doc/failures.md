@@ -35,7 +35,7 @@ schematic at typical unless a corner is named.
 | The bank bench could not see the constant charge of the entry above. | It compared two clock rates, and both share a charge that does not depend on the rate. | Runs at VREF = VCM on every band give the bank_offset row (at most 1% of the packet). |
 | bank_charge read 0.72% at slow_cold, and wider switches did not change it. | Numerical. The default chgtol (10 fC) is as large as the packet, and the slow clocks ran with a 10 ns maximum step against 2 ns at 1 MHz, so they read up to 0.85% less charge. | chgtol 1e-16 and the same 4 ns maximum step in every run of the bank bench: 0.01% at slow_cold. |
 | At tt, 1.32 V, the 20 kHz tail rang (+56%, -7.6%, +1.1%) and settled in 83.5 us, and the 100 kHz tail still moved 0.32% 150 us after run, so lock_settle has no figure. | The loop crosses at 13.9 kHz with 45 degrees of phase margin and 6 dB of gain margin (loop gain from an AC run of the master with the bank as its mean current). The replica's gate loop adds phase lag, and the single-stage integrator a pole near 75 kHz (by hand). | A two-stage Miller integrator (Cint 3.6 pF, 4.2 pF on the upper bands, 1 pF Miller capacitor with a nulling rhigh). In block runs the loop crossed at 9 to 14 kHz with 62 to 72 degrees and the integrator gave 94 to 105 dB at tt and slow_cold. In the clean-clone run of this circuit the tail settles in 19.5 to 59.5 us at tt and 29.5 to 55.5 us at fast_hot, with at most 0.98% overshoot after the clock step. |
-| With the two-stage integrator, lock runs at slow_cold stopped with timestep too small on 50 and 100 kHz, and the earlier master stopped there too (2.7 and 75 us). | Not a fault of the circuit. At each stop the last accepted point is the start of phase 1: the starved inverter's slow ramp (slow2) lets the step grow to 10 to 20 ns, and then late2, the NOR gate and the phase buffers all switch inside one step. One Newton iterate of the PSP devices goes to NaN there and sticks (see the control logic below). | A step limit in the master's benches (f0, lock, noise). With 20 ns every lock run at slow_cold ran to the end, but an f0 run there still stopped at 6.0 us; with 10 ns every slow_cold run of the clean-clone CI ran to the end. |
+| With the two-stage integrator, lock runs at slow_cold stopped with timestep too small on 50 and 100 kHz, and the earlier master stopped there too (2.7 and 75 us). | Not a fault of the circuit. At each stop the last accepted point is the start of phase 1: the starved inverter's slow ramp (slow2) lets the step grow to 10 to 20 ns, and then late2, the NOR gate and the phase buffers all switch inside one step. One Newton iterate of the PSP devices goes to NaN there and sticks (see the control logic below). | A step limit in the master's benches (f0, lock, noise). With 20 ns every lock run at slow_cold ran to the end, but an f0 run there still stopped at 6.0 us; with 10 ns every slow_cold run of the clean-clone CI ran to the end. The limit makes the stop rarer but does not rule it out: on a trial copy with shorter load stacks in the filter cells and the replica, a lock run at tt, 1.2 V, still stopped at 132 us on 100 kHz, at the same phase-1 edge. |
 | After PRESET the 20 kHz tail stalls near half its final value for about 30 us at slow_cold, 1.08 V, then overshoots by 70% and settles in 73.5 us; after the 5% clock step the 100 kHz tail at that corner creeps up by 14% with a time constant of about 25 us and has not settled 60 us later, so the lock bench gives no figure there. | Headroom. At 1.08 V, ss and 0 C the replica's tail PMOS has only 0.10 V across it on 100 kHz (its drain at 0.98 V), so the tail current depends on its drain and the loop's gain drops. | Open, with the corners. |
 | X was read 0.24 to 2.5 mV off VCM with the single-stage integrator, and 0.13 to 1.5 mV with the two-stage one (tt). | The bench read X on the last point before phi2 fell, which is after the clock edge that swaps the chop, so it caught the chop's kick on X (up to 0.55 mV at tt). Read at the end of phase 1 instead, X carries the ramp from the replica's current between packets (up to 1.7 mV on 100 kHz), which no packet sees. | X is read 10 ns before phi2 falls: with the two-stage integrator at most 0.063 mV at tt, 0.12 mV at slow_cold and 0.086 mV at fast_hot (clean-clone run). The chop's kick is the replica_swap_charge row. |
 | After PRESET the tail rebounds 58 to 109% above its final value, and at slow_cold, 1.08 V it stalls for about 20 us. | In the replica. X sits balanced while the tail is 45% low, and the two chop phases differ by about 17 nA. The replica's gate-driver OTA runs on one tail unit (12 to 20 nA) into a 0.94 pF Miller capacitor, so it slews for about 20 us after EN, longer than the 8-cycle PRESET (estimate by hand). | Open: a fixed bias or a preset for the replica's mirror gate. |
