@@ -23,8 +23,8 @@ rin in_src in 10k
 
 * With XSPICE devices present ngspice lowers trtol to 1, so xtrtol below puts back the usual 7.
 * xmu 0.3 damps the trapezoidal ringing at clock edges, where runs stopped with timestep too small.
-* rshunt (1 TOhm from every node, leakage level) defines the stack nodes between off switches, where
-* the operating point failed at slow_cold. A 10 ns step limit, as in thd and from_enable: with 100 ns
+* rshunt (1 TOhm from every node, leakage level) lets the slow_cold operating point converge, most likely by
+* holding the stack nodes between off switches. A 10 ns step limit, as in thd and from_enable: with 100 ns
 * this run stopped at 992.5 us with timestep too small at tt, after the two-stage integrator came in.
 .option reltol=1e-3 itl4=100 xmu=0.3 rshunt=1e12
 .control

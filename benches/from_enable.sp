@@ -18,8 +18,9 @@ rin in_src in 10k
 
 * With XSPICE devices present ngspice lowers trtol to 1, so xtrtol below puts back the usual 7.
 * xmu 0.3 damps the trapezoidal ringing at clock edges, where runs stopped with timestep too small.
-* rshunt (1 TOhm from every node, leakage level) defines the stack nodes between off switches, where
-* the operating point failed at slow_cold; a 10 ns step limit stopped the slow_cold time-step failures (20 ns did not).
+* rshunt (1 TOhm from every node, leakage level) lets the slow_cold operating point converge, most likely by
+* holding the stack nodes between off switches. A 10 ns step limit made the slow_cold time-step stops rare
+* (20 ns did not); it does not rule them out.
 .option reltol=1e-3 itl4=100 xmu=0.3 rshunt=1e12
 .control
 set num_threads=1

@@ -6,9 +6,9 @@ noise: master locked on the 100 kHz band, then .noise of the filter held at the 
 .include $ROOT/benches/master_sources.inc
 
 * reltol 1e-3 moves the locked tail by 0.25% against 1e-4 (100 kHz band, tt) at half the CPU time
-* rshunt: 1 TOhm from every node, leakage level, defines the stack nodes between off switches,
-* where the operating point failed at slow_cold. A 10 ns step limit keeps each Newton step short
-* at the slow phase edges, where slow_cold runs stopped with timestep too small (20 ns was not enough).
+* rshunt: 1 TOhm from every node, leakage level; with it the slow_cold operating point converges
+* (most likely it holds the stack nodes between off switches). A 10 ns step limit keeps each Newton step short
+* at the slow phase edges, where runs stopped with timestep too small; it makes those stops rare, not impossible.
 .option method=gear reltol=1e-3 rshunt=1e12
 .control
 set num_threads=1
