@@ -8,7 +8,7 @@ COSIM_SOURCES := rtl/control_cosim.sv rtl/control_netlist.v build/sg13g2_stdcell
 # the thd bench dumps the core's activity over its last 10 periods (150 to 250 us)
 THD_DUMP_START_NS := 150000
 
-.PHONY: all netlist netlist-check cosim test test-measure test-logic typical biquad signoff ci clean
+.PHONY: all netlist netlist-check cosim test test-measure test-logic typical typical-f0 typical-thd biquad signoff ci clean
 
 all: netlist cosim test
 
@@ -52,10 +52,12 @@ test-logic: build/sg13g2_stdcell.v build/sg13g2_udp.v
 	vvp -n $(LOGIC_BUILD)/control_gates_tb.vvp | tee $(LOGIC_BUILD)/control_gates_tb.log
 	grep -q " 0 failed" $(LOGIC_BUILD)/control_gates_tb.log
 
-# the main job: whole circuit and held filter at typical
+# the main job: whole circuit and held filter at typical, both benches side by side
 typical: cosim
-	signoff sim $(CONFIG) f0 --corner tt --samples 0
-	signoff sim $(CONFIG) thd --corner tt --samples 0
+	$(MAKE) --no-print-directory -j2 --output-sync=target typical-f0 typical-thd
+
+typical-f0 typical-thd: typical-%:
+	signoff sim $(CONFIG) $* --corner tt --samples 0
 
 # filter alone on a bench bias: section Q and peak gain
 biquad:
