@@ -23,7 +23,10 @@ xbank vref vcm x base_c1 base_c1_n base_c2 base_c2_n base_h1 base_h1_n base_h2 b
 .option method=gear reltol=1e-4 chgtol=1e-16
 .control
 set num_threads=1
-save i(vx) v(base_c1) v(base_c2) v(base_h1) v(base_h2)
+save i(vx) v(xclock.phi1_n) v(xclock.phi2_n)
+save v(base_c1) v(base_c1_n) v(base_c2) v(base_c2_n) v(base_h1) v(base_h1_n) v(base_h2) v(base_h2_n)
+save v(mid_c1) v(mid_c1_n) v(mid_c2) v(mid_c2_n) v(mid_h1) v(mid_h1_n) v(mid_h2) v(mid_h2_n)
+save v(hi_c1) v(hi_c1_n) v(hi_c2) v(hi_c2_n) v(hi_h1) v(hi_h1_n) v(hi_h2) v(hi_h2_n)
 
 * Each band runs the clock at 1 MHz with VREF at 0.472 V and at VCM, then at 100 and 200 kHz.
 * The run at VREF = VCM gives the charge that the switches leave in x every period, and the
@@ -84,6 +87,35 @@ alterparam period = 1u
 reset
 tran 4n 3.6u
 meas tran q_fast integ i(vx) from=0.5u to=3.5u
+
+* Dead time between the main phases, read on their active-low rails phi1_n and phi2_n, and the
+* lag of each driven-plate phase behind its x-side phase on both rails. Three periods at VDD/2
+* with every group running. Each measure starts from -1, so one that fails shows as a negative figure.
+let half = @vdd[dc]/2
+let dead_time = 1
+let plate_lag = 1
+foreach k 1 2 3
+  let gap = -1
+  meas tran gap trig v(xclock.phi1_n) val=$&half rise=$k targ v(xclock.phi2_n) val=$&half fall=$k
+  let dead_time = min(dead_time, gap)
+  let gap = -1
+  meas tran gap trig v(xclock.phi2_n) val=$&half rise=$k targ v(xclock.phi1_n) val=$&half fall=$k
+  let dead_time = min(dead_time, gap)
+  foreach g base mid hi
+    let lag = -1
+    meas tran lag trig v({$g}_h1) val=$&half fall=$k targ v({$g}_c1) val=$&half fall=$k
+    let plate_lag = min(plate_lag, lag)
+    let lag = -1
+    meas tran lag trig v({$g}_h1_n) val=$&half rise=$k targ v({$g}_c1_n) val=$&half rise=$k
+    let plate_lag = min(plate_lag, lag)
+    let lag = -1
+    meas tran lag trig v({$g}_c2) val=$&half fall=$k targ v({$g}_h2) val=$&half fall=$k
+    let plate_lag = min(plate_lag, lag)
+    let lag = -1
+    meas tran lag trig v({$g}_c2_n) val=$&half rise=$k targ v({$g}_h2_n) val=$&half rise=$k
+    let plate_lag = min(plate_lag, lag)
+  end
+end
 alterparam vref = 0.45
 reset
 tran 4n 3.6u
@@ -132,6 +164,10 @@ echo "charge_err_pct = $&charge_err_pct"
 echo "offset_pct = $&offset_pct"
 echo "dead_ns = $&dead_ns"
 echo "lead_ns = $&lead_ns"
+let dead_time_ns = 1e9*tran9.dead_time
+let plate_lag_ns = 1e9*tran9.plate_lag
+echo "dead_time_ns = $&dead_time_ns"
+echo "plate_lag_ns = $&plate_lag_ns"
 echo "leak_100k_pa = $&leak_pa"
 .endc
 .end
