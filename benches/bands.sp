@@ -6,7 +6,7 @@ bands: whole circuit from enable, BAND stepped from 100 to 50 to 20 kHz while ru
 .include $ROOT/cells/disgmc.spice
 
 * 100 kHz until 160 us, 50 kHz until 460 us, then 20 kHz
-* READY rises near 140, 418 and 974 us, and the two periods before each change (or the end) are judged
+* READY rises near 140, 418 and 926 us, and the two periods before each change (or the end) are judged
 .param t_en=2u t_band=160u t_band2=460u
 .param band1_a=1 band1_b=0 band1_c=0 band0_a=0 band0_b=1 band0_c=0
 .include $ROOT/benches/top_sources.inc
@@ -31,7 +31,7 @@ rin in_src in 10k
 set num_threads=1
 set xtrtol=7
 save v(out) v(in_src) v(ready)
-tran 20n 1075u 0 10n
+tran 20n 1027u 0 10n
 wrdata bands.dat v(out) v(in_src) v(ready)
 .endc
 .end

@@ -12,7 +12,7 @@ from_enable: whole circuit from enable on the 20 kHz band, two periods of output
 .model control_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/control.vvp"]
 .include $ROOT/benches/control_cosim.inc
 
-* 40 mVpp square wave at 20 kHz; READY rises near 524 us and 525 to 625 us is judged
+* 40 mVpp square wave at 20 kHz; READY rises near 476 us and 477 to 577 us is judged
 vin in_src 0 pulse(0.43 0.47 0.25u 20n 20n 24.98u 50u)
 rin in_src in 10k
 
@@ -26,7 +26,7 @@ rin in_src in 10k
 set num_threads=1
 set xtrtol=7
 save v(out) v(in_src) v(ready)
-tran 20n 625u 0 10n
+tran 20n 577u 0 10n
 wrdata from_enable.dat v(out) v(in_src) v(ready)
 .endc
 .end

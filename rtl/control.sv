@@ -2,7 +2,7 @@
 // EN low clears every flop at once. After EN rises, RUN and the synchronised
 // band select come up on the second CLK edge, PRESET is held for 8 cycles and
 // CHOP toggles on every edge. A 9-bit counter then raises READY after 128, 256
-// or 512 cycles of the selected band and restarts when the decoded band changes.
+// or 464 cycles of the selected band and restarts when the decoded band changes.
 `timescale 1ns / 1ps
 
 module control (
@@ -26,7 +26,7 @@ module control (
   logic       sel_mid_meta;
   logic       sel_hi_meta;
   logic [8:0] count;
-  logic [9:0] carry;
+  logic [8:0] carry;
   logic       band_changed;
   logic       preset_done;
   logic       restart;
@@ -67,13 +67,15 @@ module control (
   // READY freezes the counter, and the same chain gives the preset end and
   // the terminal counts without separate comparators.
   assign carry[0]   = !ready;
-  assign carry[9:1] = carry[8:0] & count;
+  assign carry[8:1] = carry[7:0] & count[7:0];
 
   assign preset_done = preset && carry[3];
   assign restart     = preset_done || (band_changed && !preset);
+  // The 20 kHz output settles within 452 cycles at slow_cold, so its READY
+  // comes at count 463, the first with bits 8, 7, 6 and 3..0 set.
   assign settled     = sel_hi  ? carry[7] :
                        sel_mid ? carry[8] :
-                                 carry[9];
+                                 carry[4] & count[6] & count[7] & count[8];
 
   // Preset pulse
   // PRESET is set on the same edge as RUN, so it shares the EN reset rather

@@ -60,357 +60,357 @@ module control(clk, en, band, run, run_n, sel_mid, sel_mid_n, sel_hi, sel_hi_n, 
   wire _29_;
   wire _30_;
   wire _31_;
-  wire _32_;
   wire [8:0] count;
   wire en_meta;
   wire sel_hi_meta;
   wire sel_mid_meta;
-  sg13g2_inv_1 _33_ (
+  sg13g2_inv_1 _32_ (
     .A(run),
     .Y(run_n)
   );
-  sg13g2_inv_1 _34_ (
+  sg13g2_inv_1 _33_ (
     .A(sel_hi),
     .Y(sel_hi_n)
   );
-  sg13g2_inv_1 _35_ (
+  sg13g2_inv_1 _34_ (
     .A(chop),
     .Y(chop_n)
   );
-  sg13g2_inv_1 _36_ (
+  sg13g2_inv_1 _35_ (
     .A(sel_mid),
     .Y(sel_mid_n)
   );
-  sg13g2_inv_1 _37_ (
-    .A(count[2]),
+  sg13g2_inv_1 _36_ (
+    .A(ready),
     .Y(_04_)
   );
-  sg13g2_inv_1 _38_ (
-    .A(count[3]),
+  sg13g2_inv_1 _37_ (
+    .A(count[7]),
     .Y(_05_)
   );
-  sg13g2_inv_1 _39_ (
-    .A(count[4]),
-    .Y(_06_)
-  );
-  sg13g2_inv_1 _40_ (
+  sg13g2_inv_1 _38_ (
     .A(preset),
     .Y(preset_n)
   );
-  sg13g2_nor2b_1 _41_ (
+  sg13g2_nor2b_1 _39_ (
     .A(ready),
     .B_N(count[0]),
-    .Y(_07_)
+    .Y(_06_)
   );
-  sg13g2_nand3b_1 _42_ (
-    .A_N(ready),
-    .B(count[1]),
-    .C(count[0]),
-    .Y(_08_)
+  sg13g2_and2_1 _40_ (
+    .A(count[1]),
+    .B(_06_),
+    .X(_07_)
   );
-  sg13g2_nor2_1 _43_ (
-    .A(_04_),
-    .B(_08_),
-    .Y(_09_)
+  sg13g2_and2_1 _41_ (
+    .A(count[2]),
+    .B(_07_),
+    .X(_08_)
   );
-  sg13g2_nor4_1 _44_ (
-    .A(_04_),
-    .B(_05_),
-    .C(_06_),
-    .D(_08_),
-    .Y(_10_)
+  sg13g2_and4_1 _42_ (
+    .A(count[1]),
+    .B(count[2]),
+    .C(count[3]),
+    .D(_06_),
+    .X(_09_)
+  );
+  sg13g2_and3_1 _43_ (
+    .A(count[4]),
+    .B(count[5]),
+    .C(_09_),
+    .X(_10_)
+  );
+  sg13g2_nand4_1 _44_ (
+    .A(count[4]),
+    .B(count[5]),
+    .C(count[6]),
+    .D(_09_),
+    .Y(_11_)
   );
   sg13g2_and2_1 _45_ (
-    .A(count[5]),
-    .B(_10_),
-    .X(_11_)
-  );
-  sg13g2_and3_1 _46_ (
-    .A(count[5]),
-    .B(count[6]),
-    .C(_10_),
+    .A(count[6]),
+    .B(count[7]),
     .X(_12_)
   );
-  sg13g2_nor2_1 _47_ (
-    .A(count[7]),
-    .B(_12_),
+  sg13g2_nand4_1 _46_ (
+    .A(count[4]),
+    .B(count[5]),
+    .C(_09_),
+    .D(_12_),
     .Y(_13_)
   );
-  sg13g2_xnor2_1 _48_ (
+  sg13g2_xnor2_1 _47_ (
     .A(sel_mid),
     .B(sel_mid_meta),
     .Y(_14_)
   );
-  sg13g2_xnor2_1 _49_ (
+  sg13g2_xnor2_1 _48_ (
     .A(sel_hi),
     .B(sel_hi_meta),
     .Y(_15_)
   );
-  sg13g2_a21oi_1 _50_ (
+  sg13g2_a21oi_1 _49_ (
     .A1(_14_),
     .A2(_15_),
     .B1(preset),
     .Y(_16_)
   );
-  sg13g2_a21o_1 _51_ (
+  sg13g2_a21o_1 _50_ (
     .A1(preset),
-    .A2(_09_),
+    .A2(_08_),
     .B1(_16_),
     .X(_17_)
   );
-  sg13g2_a21oi_1 _52_ (
-    .A1(count[7]),
-    .A2(_12_),
-    .B1(_17_),
-    .Y(_18_)
-  );
-  sg13g2_nor2b_1 _53_ (
-    .A(_13_),
-    .B_N(_18_),
+  sg13g2_a221oi_1 _51_ (
+    .A1(_05_),
+    .A2(_11_),
+    .B1(_12_),
+    .B2(_10_),
+    .C1(_17_),
     .Y(_01_[7])
   );
-  sg13g2_nor2_1 _54_ (
+  sg13g2_xnor2_1 _52_ (
     .A(count[6]),
-    .B(_11_),
+    .B(_10_),
+    .Y(_18_)
+  );
+  sg13g2_nor2_1 _53_ (
+    .A(_17_),
+    .B(_18_),
+    .Y(_01_[6])
+  );
+  sg13g2_a21oi_1 _54_ (
+    .A1(count[4]),
+    .A2(_09_),
+    .B1(count[5]),
     .Y(_19_)
   );
   sg13g2_nor3_1 _55_ (
-    .A(_12_),
+    .A(_10_),
     .B(_17_),
     .C(_19_),
-    .Y(_01_[6])
-  );
-  sg13g2_nor2_1 _56_ (
-    .A(count[5]),
-    .B(_10_),
-    .Y(_20_)
-  );
-  sg13g2_nor3_1 _57_ (
-    .A(_11_),
-    .B(_17_),
-    .C(_20_),
     .Y(_01_[5])
   );
-  sg13g2_a21oi_1 _58_ (
-    .A1(count[3]),
-    .A2(_09_),
-    .B1(count[4]),
+  sg13g2_xnor2_1 _56_ (
+    .A(count[4]),
+    .B(_09_),
+    .Y(_20_)
+  );
+  sg13g2_nor2_1 _57_ (
+    .A(_17_),
+    .B(_20_),
+    .Y(_01_[4])
+  );
+  sg13g2_nor2_1 _58_ (
+    .A(count[3]),
+    .B(_08_),
     .Y(_21_)
   );
   sg13g2_nor3_1 _59_ (
-    .A(_10_),
+    .A(_09_),
     .B(_17_),
     .C(_21_),
-    .Y(_01_[4])
-  );
-  sg13g2_xnor2_1 _60_ (
-    .A(count[3]),
-    .B(_09_),
-    .Y(_22_)
-  );
-  sg13g2_nor2_1 _61_ (
-    .A(_17_),
-    .B(_22_),
     .Y(_01_[3])
   );
-  sg13g2_and2_1 _62_ (
-    .A(_04_),
-    .B(_08_),
-    .X(_23_)
+  sg13g2_nor2_1 _60_ (
+    .A(count[2]),
+    .B(_07_),
+    .Y(_22_)
   );
-  sg13g2_nor3_1 _63_ (
-    .A(_09_),
+  sg13g2_nor3_1 _61_ (
+    .A(_08_),
     .B(_16_),
-    .C(_23_),
+    .C(_22_),
     .Y(_01_[2])
   );
-  sg13g2_xnor2_1 _64_ (
+  sg13g2_nor2_1 _62_ (
     .A(count[1]),
-    .B(_07_),
-    .Y(_24_)
+    .B(_06_),
+    .Y(_23_)
   );
-  sg13g2_nor2_1 _65_ (
-    .A(_16_),
-    .B(_24_),
-    .Y(_01_[1])
-  );
-  sg13g2_nor2b_1 _66_ (
-    .A(count[0]),
-    .B_N(ready),
-    .Y(_25_)
-  );
-  sg13g2_nor3_1 _67_ (
+  sg13g2_nor3_1 _63_ (
     .A(_07_),
     .B(_16_),
-    .C(_25_),
+    .C(_23_),
+    .Y(_01_[1])
+  );
+  sg13g2_nor2_1 _64_ (
+    .A(count[0]),
+    .B(_04_),
+    .Y(_24_)
+  );
+  sg13g2_nor3_1 _65_ (
+    .A(_06_),
+    .B(_16_),
+    .C(_24_),
     .Y(_01_[0])
   );
-  sg13g2_nand2_1 _68_ (
+  sg13g2_nand2_1 _66_ (
     .A(run_n),
     .B(en_meta),
+    .Y(_25_)
+  );
+  sg13g2_o21ai_1 _67_ (
+    .A1(preset_n),
+    .A2(_08_),
+    .B1(_25_),
+    .Y(_00_)
+  );
+  sg13g2_nand4_1 _68_ (
+    .A(sel_mid_n),
+    .B(count[8]),
+    .C(_09_),
+    .D(_12_),
     .Y(_26_)
   );
   sg13g2_o21ai_1 _69_ (
-    .A1(preset_n),
-    .A2(_09_),
+    .A1(sel_mid_n),
+    .A2(_13_),
     .B1(_26_),
-    .Y(_00_)
-  );
-  sg13g2_o21ai_1 _70_ (
-    .A1(sel_mid),
-    .A2(count[8]),
-    .B1(count[7]),
     .Y(_27_)
   );
-  sg13g2_a21oi_1 _71_ (
-    .A1(sel_hi_n),
-    .A2(_27_),
+  sg13g2_a21oi_1 _70_ (
+    .A1(sel_hi),
+    .A2(_11_),
     .B1(preset),
     .Y(_28_)
   );
-  sg13g2_a21oi_1 _72_ (
-    .A1(_12_),
-    .A2(_28_),
-    .B1(ready),
+  sg13g2_o21ai_1 _71_ (
+    .A1(sel_hi),
+    .A2(_27_),
+    .B1(_28_),
     .Y(_29_)
   );
-  sg13g2_nor2_1 _73_ (
-    .A(_17_),
-    .B(_29_),
+  sg13g2_a21oi_1 _72_ (
+    .A1(_04_),
+    .A2(_29_),
+    .B1(_17_),
     .Y(_02_)
   );
-  sg13g2_or2_1 _74_ (
+  sg13g2_or2_1 _73_ (
     .A(band[1]),
     .B(band[0]),
     .X(_03_)
   );
-  sg13g2_and3_1 _75_ (
-    .A(count[7]),
-    .B(count[8]),
-    .C(_12_),
+  sg13g2_xor2_1 _74_ (
+    .A(count[8]),
+    .B(_13_),
     .X(_30_)
   );
-  sg13g2_a21oi_1 _76_ (
-    .A1(count[7]),
-    .A2(_12_),
-    .B1(count[8]),
-    .Y(_31_)
-  );
-  sg13g2_nor3_1 _77_ (
+  sg13g2_nor2_1 _75_ (
     .A(_17_),
     .B(_30_),
-    .C(_31_),
     .Y(_01_[8])
   );
-  sg13g2_dfrbpq_1 _78_ (
+  sg13g2_dfrbpq_1 _76_ (
     .CLK(clk),
     .D(_00_),
     .Q(preset),
     .RESET_B(en)
   );
-  sg13g2_dfrbpq_1 _79_ (
+  sg13g2_dfrbpq_1 _77_ (
     .CLK(clk),
     .D(chop_n),
     .Q(chop),
     .RESET_B(run)
   );
-  sg13g2_dfrbpq_1 _80_ (
+  sg13g2_dfrbpq_1 _78_ (
     .CLK(clk),
     .D(_02_),
     .Q(ready),
     .RESET_B(run)
   );
-  sg13g2_dfrbpq_1 _81_ (
+  sg13g2_dfrbpq_1 _79_ (
     .CLK(clk),
     .D(_01_[0]),
     .Q(count[0]),
     .RESET_B(run)
   );
-  sg13g2_dfrbpq_1 _82_ (
+  sg13g2_dfrbpq_1 _80_ (
     .CLK(clk),
     .D(_01_[1]),
     .Q(count[1]),
     .RESET_B(run)
   );
-  sg13g2_dfrbpq_1 _83_ (
+  sg13g2_dfrbpq_1 _81_ (
     .CLK(clk),
     .D(_01_[2]),
     .Q(count[2]),
     .RESET_B(run)
   );
-  sg13g2_dfrbpq_1 _84_ (
+  sg13g2_dfrbpq_1 _82_ (
     .CLK(clk),
     .D(_01_[3]),
     .Q(count[3]),
     .RESET_B(run)
   );
-  sg13g2_dfrbpq_1 _85_ (
+  sg13g2_dfrbpq_1 _83_ (
     .CLK(clk),
     .D(_01_[4]),
     .Q(count[4]),
     .RESET_B(run)
   );
-  sg13g2_dfrbpq_1 _86_ (
+  sg13g2_dfrbpq_1 _84_ (
     .CLK(clk),
     .D(_01_[5]),
     .Q(count[5]),
     .RESET_B(run)
   );
-  sg13g2_dfrbpq_1 _87_ (
+  sg13g2_dfrbpq_1 _85_ (
     .CLK(clk),
     .D(_01_[6]),
     .Q(count[6]),
     .RESET_B(run)
   );
-  sg13g2_dfrbpq_1 _88_ (
+  sg13g2_dfrbpq_1 _86_ (
     .CLK(clk),
     .D(_01_[7]),
     .Q(count[7]),
     .RESET_B(run)
   );
-  sg13g2_dfrbpq_1 _89_ (
+  sg13g2_dfrbpq_1 _87_ (
     .CLK(clk),
     .D(_01_[8]),
     .Q(count[8]),
     .RESET_B(run)
   );
-  sg13g2_dfrbpq_1 _90_ (
+  sg13g2_dfrbpq_1 _88_ (
     .CLK(clk),
     .D(en_meta),
     .Q(run),
     .RESET_B(en)
   );
-  sg13g2_dfrbpq_1 _91_ (
+  sg13g2_dfrbpq_1 _89_ (
     .CLK(clk),
-    .D(_32_),
+    .D(_31_),
     .Q(en_meta),
     .RESET_B(en)
   );
-  sg13g2_dfrbpq_1 _92_ (
+  sg13g2_dfrbpq_1 _90_ (
     .CLK(clk),
     .D(sel_mid_meta),
     .Q(sel_mid),
     .RESET_B(en)
   );
-  sg13g2_dfrbpq_1 _93_ (
+  sg13g2_dfrbpq_1 _91_ (
     .CLK(clk),
     .D(sel_hi_meta),
     .Q(sel_hi),
     .RESET_B(en)
   );
-  sg13g2_dfrbpq_1 _94_ (
+  sg13g2_dfrbpq_1 _92_ (
     .CLK(clk),
     .D(_03_),
     .Q(sel_mid_meta),
     .RESET_B(en)
   );
-  sg13g2_dfrbpq_1 _95_ (
+  sg13g2_dfrbpq_1 _93_ (
     .CLK(clk),
     .D(band[1]),
     .Q(sel_hi_meta),
     .RESET_B(en)
   );
-  sg13g2_tiehi _96_ (
-    .L_HI(_32_)
+  sg13g2_tiehi _94_ (
+    .L_HI(_31_)
   );
 endmodule

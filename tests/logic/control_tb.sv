@@ -158,7 +158,7 @@ module control_tb;
     start_and_measure(2'b10, 128);
     start_and_measure(2'b11, 128);
     start_and_measure(2'b01, 256);
-    start_and_measure(2'b00, 512);
+    start_and_measure(2'b00, 464);
 
     change_band(2'b10, 128);
     change_band(2'b01, 256);
