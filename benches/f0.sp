@@ -1,7 +1,7 @@
 f0: tuning master locked on each band from run, then the band-pass of the filter held at each locked bias
 .include $ROOT/cells/master.spice
 
-.param t_run=2.05u t_step=1 t_band=1 t_band2=1
+.param t_run=2.05u t_band=1 t_band2=1
 .param mid_start=0 mid_next=0 hi_start=0 hi_next=0
 .include $ROOT/benches/master_sources.inc
 
@@ -14,21 +14,111 @@ f0: tuning master locked on each band from run, then the band-pass of the filter
 set num_threads=1
 save v(biasp) i(vtail_probe)
 
-* held bias: mean of the last 20 clock periods of each band, whose tail record the post checks
+* tail checkpoints every 5 us from 50 to 145 us after run, on whole clock periods
+* reset clears them and the save list, so each band sets both again.
+* Each band runs until its tail has moved less than 0.15% between the two halves of the last 20 clock
+* periods, or to 150 us, and the held bias is the mean of those 20 periods. The post holds the same record
+* to 0.2%, so it never finds unsettled a band that the deck took as settled. A failed meas keeps its old
+* value, so each check starts from values that read as moving.
+
+* 20 kHz band
+let check = 52.05u
+repeat 20
+  stop when time = $&check
+  let check = check + 5u
+end
 tran 10n 150u 0 10n
-meas tran biasp_20k avg v(biasp) from=130u to=150u
+repeat 21
+  let now = vecmax(time)
+  if now gt 149.9u
+    break
+  end
+  let tail_first = 0
+  let tail_second = 1
+  let from_first = now - 20u
+  let from_second = now - 10u
+  meas tran tail_first avg i(vtail_probe) from=from_first to=from_second
+  meas tran tail_second avg i(vtail_probe) from=from_second to=now
+  if abs(tail_second - tail_first) lt 0.75e-3 * abs(tail_second + tail_first)
+    break
+  end
+  resume
+end
+let t_end = vecmax(time)
+let t_hold = t_end - 20u
+meas tran biasp_20k avg v(biasp) from=t_hold to=t_end
+let t_end_us = t_end * 1e6
+echo "t_end_20k_us = $&t_end_us"
 wrdata f0_tail_20k.dat i(vtail_probe)
+
+* 50 kHz band
 alterparam mid_start = 1
 reset
+save v(biasp) i(vtail_probe)
+let check = 52.05u
+repeat 20
+  stop when time = $&check
+  let check = check + 5u
+end
 tran 10n 150u 0 10n
-meas tran biasp_50k avg v(biasp) from=130u to=150u
+repeat 21
+  let now = vecmax(time)
+  if now gt 149.9u
+    break
+  end
+  let tail_first = 0
+  let tail_second = 1
+  let from_first = now - 20u
+  let from_second = now - 10u
+  meas tran tail_first avg i(vtail_probe) from=from_first to=from_second
+  meas tran tail_second avg i(vtail_probe) from=from_second to=now
+  if abs(tail_second - tail_first) lt 0.75e-3 * abs(tail_second + tail_first)
+    break
+  end
+  resume
+end
+let t_end = vecmax(time)
+let t_hold = t_end - 20u
+meas tran biasp_50k avg v(biasp) from=t_hold to=t_end
+let t_end_us = t_end * 1e6
+echo "t_end_50k_us = $&t_end_us"
 wrdata f0_tail_50k.dat i(vtail_probe)
+
+* 100 kHz band
 alterparam hi_start = 1
 reset
+save v(biasp) i(vtail_probe)
+let check = 52.05u
+repeat 20
+  stop when time = $&check
+  let check = check + 5u
+end
 tran 10n 150u 0 10n
-meas tran biasp_100k avg v(biasp) from=130u to=150u
+repeat 21
+  let now = vecmax(time)
+  if now gt 149.9u
+    break
+  end
+  let tail_first = 0
+  let tail_second = 1
+  let from_first = now - 20u
+  let from_second = now - 10u
+  meas tran tail_first avg i(vtail_probe) from=from_first to=from_second
+  meas tran tail_second avg i(vtail_probe) from=from_second to=now
+  if abs(tail_second - tail_first) lt 0.75e-3 * abs(tail_second + tail_first)
+    break
+  end
+  resume
+end
+let t_end = vecmax(time)
+let t_hold = t_end - 20u
+meas tran biasp_100k avg v(biasp) from=t_hold to=t_end
+let t_end_us = t_end * 1e6
+echo "t_end_100k_us = $&t_end_us"
 wrdata f0_tail_100k.dat i(vtail_probe)
 
+* the held filter saves every node
+delete all
 shell sh $ROOT/benches/held_deck.sh $ROOT
 source held.cir
 alter vhold dc = tran1.biasp_20k

@@ -2,14 +2,13 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* clock, 1 MHz until t_step and 5% faster after it; chop follows at half rate
-vclk_a clk_a 0 pulse(0 {vdd} 0 5n 5n 495n 1u)
-vclk_b clk_b 0 pulse(0 {vdd} {t_step} 5n 5n {0.5u/1.05-5n} {1u/1.05})
-bclk clk_src 0 v = time < {t_step-0.2u} ? v(clk_a) : v(clk_b)
+* clock, 1 MHz, and chop at half its rate
+* A bench that steps the clock alters both pulses while its run is stopped where both are low. A pulse plans
+* its next edge only when it reaches the edge it planned last, so the step must fall where the old clock and
+* chop both rise (an even microsecond), or the new edges are stepped over.
+vclk clk_src 0 pulse(0 {vdd} 0 5n 5n 495n 1u)
 rclk clk_src clk 1k
-vchop_a chop_a 0 pulse(0 {vdd} 0.1n 5n 5n 995n 2u)
-vchop_b chop_b 0 pulse(0 {vdd} {t_step+0.1n} 5n 5n {1u/1.05-5n} {2u/1.05})
-bchop chop_src 0 v = time < {t_step-0.2u} ? v(chop_a) : v(chop_b)
+vchop chop_src 0 pulse(0 {vdd} 0.1n 5n 5n 995n 2u)
 rchop chop_src chop 1k
 bchop_n chop_n_src 0 v = {vdd} - v(chop_src)
 rchop_n chop_n_src chop_n 1k

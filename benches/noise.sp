@@ -1,7 +1,7 @@
 noise: master locked on the 100 kHz band, then .noise of the filter held at the locked bias
 .include $ROOT/cells/master.spice
 
-.param t_run=2.05u t_step=1 t_band=1 t_band2=1
+.param t_run=2.05u t_band=1 t_band2=1
 .param mid_start=1 mid_next=1 hi_start=1 hi_next=1
 .include $ROOT/benches/master_sources.inc
 

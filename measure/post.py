@@ -20,6 +20,7 @@ from .settling import overshoot_pct, peak_pct, period_means, ripple_pct, settle_
 from .spectrum import harmonics, thd_db
 
 BANDS = {"20k": 20e3, "50k": 50e3, "100k": 100e3}
+CLOCK_STEP = 1.05
 
 
 def run_folder():
@@ -108,31 +109,38 @@ def f0(arguments):
 def lock(arguments):
     settles, peaks, overshoots, ripples, errors = {}, {}, {}, {}, {}
     period = arguments.period
-    before = arguments.t_step - 10 * period
     records = {}
     # X first, on every band, so that it is printed even where a record has not settled
     for band in BANDS:
         time, (current, x_error, phase) = read_wrdata(run_folder() / f"lock_{band}.dat", 3)
-        records[band] = time, current
+        # the deck steps the clock once the band's record has settled, and prints when
+        t_step = deck_figure(f"t_step_{band}_us") * 1e-6
+        if not arguments.t_run < t_step < time[-1]:
+            raise MeasureError(f"lock_{band}: clock step at {t_step * 1e6:.4g} us is outside the record")
+        records[band] = time, current, t_step
+        before = t_step - 10 * period
         # X is read 10 ns before each fall of phi2: the end of phase 2, where the x switches open
         # and the packet is fixed, but before the clock edge that ends it and swaps the chop,
         # whose charge the row replica_swap_charge covers.
         falling = np.nonzero((phase[:-1] > arguments.half) & (phase[1:] <= arguments.half))[0]
-        falling = falling[(time[falling] > before) & (time[falling] < arguments.t_step)]
+        after = np.diff(time[falling[time[falling] > t_step]])
+        if len(after) < 2 or abs(np.median(after) * CLOCK_STEP / period - 1) > 0.01:
+            raise MeasureError(f"lock_{band}: phi2 does not run {CLOCK_STEP} times faster after the step")
+        falling = falling[(time[falling] > before) & (time[falling] < t_step)]
         if len(falling) == 0:
             raise MeasureError(f"lock_{band}: no falling edge of phi2 before the step")
         errors[band] = float(np.max(np.abs(np.interp(time[falling] - 10e-9, time, x_error)))) * 1e3
         say(f"x_err_{band}_mv", errors[band])
     say("x_err_mv", worst(errors)[1])
-    for band, (time, current) in records.items():
-        centres, means = period_means(time, current, period, arguments.t_run, arguments.t_step)
+    for band, (time, current, t_step) in records.items():
+        centres, means = period_means(time, current, period, arguments.t_run, t_step)
         locked = settled_final(means, arguments.settled_periods)
         settles[band] = (settle_time(centres, means, 0.01, final=locked) - arguments.t_run) * 1e6
         peaks[band] = peak_pct(means, locked)
-        _, after_means = period_means(time, current, period, arguments.t_step, time[-1])
+        _, after_means = period_means(time, current, period, t_step, time[-1])
         final = settled_final(after_means, arguments.settled_periods)
         overshoots[band] = overshoot_pct(after_means, locked, final)
-        ripples[band] = ripple_pct(time, current, before, arguments.t_step)
+        ripples[band] = ripple_pct(time, current, t_step - 10 * period, t_step)
         say(f"settle_{band}_us", settles[band])
         say(f"peak_{band}_pct", peaks[band])
         say(f"overshoot_{band}_pct", overshoots[band])
@@ -162,7 +170,6 @@ def main(argv=None):
     command.add_argument("--settled-periods", type=int, default=20)
     command = commands.add_parser("lock")
     command.add_argument("--t-run", type=float, required=True, help="time at which run rises")
-    command.add_argument("--t-step", type=float, required=True, help="time of the clock step")
     command.add_argument("--period", type=float, default=1e-6)
     command.add_argument("--half", type=float, default=0.6, help="phi2 threshold, V")
     command.add_argument("--settled-periods", type=int, default=20)

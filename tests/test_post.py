@@ -19,6 +19,17 @@ def run_folder(tmp_path, monkeypatch):
     return tmp_path
 
 
+def clock_phase(time, t_step):
+    """phi2 of a 1 MHz clock, 5% faster from t_step on; high in the second half of each period."""
+    cycles = np.where(time < t_step, time * 1e6, t_step * 1e6 + (time - t_step) * 1.05e6)
+    return np.where(np.mod(cycles, 1) >= 0.5, 1.2, 0.0)
+
+
+def write_steps(folder, t_step_us):
+    (folder / "run.log").write_text("".join(f"t_step_{band}_us = {t_step_us:.6e}\n"
+                                            for band in ("20k", "50k", "100k")))
+
+
 def figures(text):
     pairs = (line.split(" = ") for line in text.strip().splitlines())
     return {name: float(value) for name, value in pairs}
@@ -90,7 +101,7 @@ def test_lock_figures(run_folder, capsys):
     tau = 6e-6
     settled = 200e-9 * (1 - 0.5 * np.exp(-np.clip(time - 2e-6, 0, None) / tau))
     stepped = np.where(time < 100e-6, settled, settled * (1 + 0.05 * (1 - np.exp(-(time - 100e-6) / tau))))
-    phase = np.where(np.sin(2 * np.pi * 1e6 * time) < 0, 1.2, 0.0)
+    phase = clock_phase(time, 100e-6)
     # X is 5 mV high through phase 1, 1 mV low through phase 2 and kicked 5 mV high by the chop
     # swap in the last 3 ns before phi2 falls (phi2 is high from 0.5 to 1 us of each period)
     within = np.mod(time, 1e-6)
@@ -98,7 +109,8 @@ def test_lock_figures(run_folder, capsys):
     error[within > 0.997e-6] = 5e-3
     for band in ("20k", "50k", "100k"):
         write_columns(run_folder / f"lock_{band}.dat", time, stepped, error, phase)
-    assert post.main(["lock", "--t-run", "2e-6", "--t-step", "100e-6"]) == 0
+    write_steps(run_folder, 100)
+    assert post.main(["lock", "--t-run", "2e-6"]) == 0
     result = figures(capsys.readouterr().out)
     assert result["settle_us"] == pytest.approx(tau * math.log(50) * 1e6, abs=1.5)
     assert result["overshoot_pct"] == pytest.approx(0, abs=0.5)
@@ -124,11 +136,53 @@ def test_lock_of_moving_tail_fails(run_folder, capsys):
     # a 20 us tail has not settled 98 us after run: the record gives no figure
     time = np.linspace(0, 150e-6, 15001)
     current = 200e-9 * (1 - 0.5 * np.exp(-time / 20e-6))
-    phase = np.where(np.sin(2 * np.pi * 1e6 * time) < 0, 1.2, 0.0)
+    for band in ("20k", "50k", "100k"):
+        write_columns(run_folder / f"lock_{band}.dat", time, current, np.zeros_like(time), clock_phase(time, 100e-6))
+    write_steps(run_folder, 100)
+    assert post.main(["lock", "--t-run", "2e-6"]) == 1
+    assert "not settled" in capsys.readouterr().err
+
+
+def lock_records(run_folder, t_step, slow_after_step=False):
+    time = np.linspace(0, 160e-6, 160001)
+    current = np.where(time < t_step, 200e-9, 210e-9)
+    phase = clock_phase(time, 1 if slow_after_step else t_step)
     for band in ("20k", "50k", "100k"):
         write_columns(run_folder / f"lock_{band}.dat", time, current, np.zeros_like(time), phase)
-    assert post.main(["lock", "--t-run", "2e-6", "--t-step", "100e-6"]) == 1
+
+
+def test_lock_reads_each_step_time(run_folder, capsys):
+    # a step read as 10 us late would put the 5% step inside the locked record
+    lock_records(run_folder, 60e-6)
+    (run_folder / "run.log").write_text("t_step_20k_us = 6.000000e+01\nt_step_50k_us = 6.000000e+01\n"
+                                        "t_step_100k_us = 7.000000e+01\n")
+    assert post.main(["lock", "--t-run", "2e-6"]) == 1
     assert "not settled" in capsys.readouterr().err
+    write_steps(run_folder, 60)
+    assert post.main(["lock", "--t-run", "2e-6"]) == 0
+    result = figures(capsys.readouterr().out)
+    assert result["iu_100k_na"] == pytest.approx(200, rel=1e-4)
+    assert result["overshoot_pct"] == pytest.approx(0, abs=0.01)
+
+
+def test_lock_without_step_time_fails(run_folder, capsys):
+    lock_records(run_folder, 60e-6)
+    (run_folder / "run.log").write_text("t_step_20k_us = 6.000000e+01\nt_step_50k_us = 6.000000e+01\n")
+    assert post.main(["lock", "--t-run", "2e-6"]) == 1
+    assert "t_step_100k_us" in capsys.readouterr().err
+    (run_folder / "run.log").write_text("t_step_20k_us = 6.000000e+01\nt_step_50k_us = 6.000000e+01\n"
+                                        "t_step_100k_us = sixty\n")
+    assert post.main(["lock", "--t-run", "2e-6"]) == 1
+    write_steps(run_folder, 170)
+    assert post.main(["lock", "--t-run", "2e-6"]) == 1
+    assert "outside the record" in capsys.readouterr().err
+
+
+def test_lock_clock_not_stepped_fails(run_folder, capsys):
+    lock_records(run_folder, 60e-6, slow_after_step=True)
+    write_steps(run_folder, 60)
+    assert post.main(["lock", "--t-run", "2e-6"]) == 1
+    assert "faster" in capsys.readouterr().err
 
 
 def test_missing_file_fails(run_folder, capsys):
