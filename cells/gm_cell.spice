@@ -8,26 +8,23 @@ xtail tail biasp vdd vdd sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.
 xinp d1 inp tail tail sg13_lv_pmos w=0.6u l=4u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xinn out inn tail tail sg13_lv_pmos w=0.6u l=4u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* load mirror: each side is a stack of eight 0.15u/0.75u segments on one gate
-* A single long sg13_lv_nmos has an Early voltage of only 2 to 4 V at these currents. The stack
-* of short segments gives about 7 dB more cell gain, its 6u total length keeps the mirror pole at
-* 7.7 MHz on the 100 kHz band, and its VGS of 0.41 V keeps d1 near VCM for a small systematic offset.
-xmd d1 d1 md1 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmd2 md1 d1 md2 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmd3 md2 d1 md3 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmd4 md3 d1 md4 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmd5 md4 d1 md5 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmd6 md5 d1 md6 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmd7 md6 d1 md7 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmd8 md7 d1 vss vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmo out d1 mo1 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmo2 mo1 d1 mo2 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmo3 mo2 d1 mo3 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmo4 mo3 d1 mo4 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmo5 mo4 d1 mo5 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmo6 mo5 d1 mo6 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmo7 mo6 d1 mo7 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmo8 mo7 d1 vss vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* load mirror: each side is a stack of six 0.15u/1u segments on one gate
+* A single long sg13_lv_nmos has an Early voltage of only 2 to 4 V at these currents, and a stack of
+* short segments gives about 6 dB more cell gain. The 6u total length keeps the mirror pole above 60 f0
+* and VGS near 0.4 V, so d1 sits near VCM. Six segments hold f0 within 0.13% of eight at 25% fewer
+* devices, while four moved the 20 kHz centre by 0.36%.
+xmd d1 d1 md1 vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmd2 md1 d1 md2 vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmd3 md2 d1 md3 vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmd4 md3 d1 md4 vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmd5 md4 d1 md5 vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmd6 md5 d1 vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmo out d1 mo1 vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmo2 mo1 d1 mo2 vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmo3 mo2 d1 mo3 vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmo4 mo3 d1 mo4 vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmo5 mo4 d1 mo5 vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmo6 mo5 d1 vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * wire load estimate
 cwire_d1 d1 vss 1f
