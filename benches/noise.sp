@@ -7,8 +7,8 @@ noise: master locked on the 100 kHz band, then .noise of the filter held at the 
 
 * reltol 1e-3 moves the locked tail by 0.25% against 1e-4 (100 kHz band, tt) at half the CPU time
 * rshunt: 1 TOhm from every node, leakage level; with it the slow_cold operating point converges
-* (most likely it holds the stack nodes between off switches). A 10 ns step limit keeps each Newton step short
-* at the slow phase edges, where runs stopped with timestep too small; it makes those stops rare, not impossible.
+* (most likely it holds the stack nodes between off switches). The 10 ns step limit stays: without it a 30 us
+* run at slow_cold still stopped with timestep too small, 3.3 us in.
 .option method=gear reltol=1e-3 rshunt=1e12
 .control
 set num_threads=1

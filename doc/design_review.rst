@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any circuit was drawn. Its cases were worked by hand from the
 specification and the plan alone. A second review of the plan added two cases (S1 and
 S2). The first circuit was then reviewed from its netlists and short single-block runs (C1 to C4),
-the whole-circuit benches added L1, and the revised plan was reviewed once more (P1 to P3). Each
-finding below was accepted, the plan or the circuit was changed, and a bench now covers it.
+the whole-circuit benches added L1, and the revised plan was reviewed once more (P1 to P3). The whole
+circuit was reviewed from a clean-clone run (W1 to W5), and the plan revised after it once more (Q1 to
+Q5). Each finding below was accepted and the plan was changed. Where the circuit is not changed yet, the
+case says so and the work stands in ``signoff/pending``.
 Figures in the last column are named by the bench that prints them. "Open" means the case is covered by
 a row that is still in ``signoff/pending``.
 
@@ -86,7 +88,8 @@ a row that is still in ``signoff/pending``.
    * - R11
      - A bare 128-cycle READY rises 270 us before the 20 kHz output settles.
      - misleads the system
-     - READY counts 128, 256 or 512 cycles by band and restarts on a BAND change.
+     - READY counts 128, 256 or 464 cycles by band and restarts on a BAND change. The 464 on
+       20 kHz comes from the output's measured settling (case Q2).
      - control logic bench (open)
    * - S1
      - Swapping the replica's load mirror every cycle moves a drain between the mirror's VGS and X,
@@ -163,10 +166,10 @@ a row that is still in ``signoff/pending``.
    * - P1
      - 20 kHz from EN. READY needs 512 cycles, so a 450 us from_enable run ends before READY.
      - function_corners prints no figure
-     - from_enable runs 625 us and bands 1075 us, and each judged window must lie where READY is
-       high, or the post fails.
+     - Bench lengths follow the READY counts (from_enable 577 us and bands 1027 us with the 464-cycle
+       count), and each judged window must lie where READY is high, or the post fails.
      - from_enable ``thd_db`` and bands ``thd_worst_db``, judged after READY; ``doc/cpu_time.md``
-       (the clean-clone CI took 79 minutes, not the planned 30)
+       (CI time: case W2)
    * - P2
      - Mismatch, 20 kHz. Every offset-like term grows as 1/dV, and the stack passes 10% below
        about 19 mV.
@@ -181,3 +184,76 @@ a row that is still in ``signoff/pending``.
      - X held at VCM and the integrator output disconnected while PRESET is high; all released on
        the rising CLK edge that starts phi1.
      - lock ``peak_*_pct`` and ``settle_*_us`` on every band
+   * - W1
+     - slow_cold, 1.08 V, 100 kHz. The tails sit in triode (about 0.10 V across the replica's tail),
+       so H2 is -41.3 dB, THD -41.0 dB, and the lock has no figure after the clock step.
+     - main figure at 1 dB of margin; lock rows at slow_cold
+     - Open: every tail saturated with VSD at least VDSsat + 50 mV, THD budget -48 dB with H2 at
+       most -55 dB. Not changed yet.
+     - thd ``thd_db`` at slow_cold; lock_settle and lock_overshoot at slow_cold, 1.08 V (pending)
+   * - W2
+     - Every landing. A clean-clone CI took 79 to 84 minutes and about 600 CPU-minutes, and could not
+       finish on 2 cores inside CI's two hours.
+     - CI over its time
+     - The lock rows share six supply-edge runs, f0 and lock records end once the settled-record
+       rule is met, the 20 kHz READY count comes from the measured settling, six-segment load stacks
+       in the filter cells, KLU and chgtol 1e-13 in the whole-circuit benches, and a clock generator
+       without slow ramps. The step limit stays, since a trial without it still stopped.
+     - CPU and wall time of the clean-clone CI, per run, in ``doc/cpu_time.md``
+   * - W3
+     - tt, 100 kHz. The whole circuit's f0 reads about 1.4% under the held filter's AC at the same
+       BIASP, cause not found.
+     - f0 rows may read 1 to 2% off
+     - Open: the thd bench is to print f0_gap_pct from a held-filter transient at the same bias.
+       Not built yet.
+     - none yet (``margin`` in ``signoff/pending``)
+   * - W4
+     - The drawn biquad. The held filter is built from cells/, so an extracted run would still
+       simulate the schematic.
+     - extracted f0 and noise rows would be false
+     - Open, with the layout: the held filter takes its biquad from the run's own netlist.
+     - none yet (``layout`` in ``signoff/pending``)
+   * - W5
+     - Every band, EN rising. The replica's gate driver slews for about 20 us after EN, the tail sits
+       -59 to +57% off during PRESET, and no bench shows the local loops stable.
+     - stability requirement; lock_settle margin
+     - Open: a stability bench for the integrator's Miller loop and the replica's gate loop, and a
+       gate loop that does not slew past PRESET.
+     - amplifier_stability (pending, no bench yet)
+   * - Q1
+     - slow_cold, 1.08 V. Of the headroom levers only a 4 to 5 times wider input pair closes W1, and
+       it raises the replica's compression.
+     - W1's fix as first written cannot close it
+     - Open, with W1: the pair's W/L is the lever, with dV and the f0 budget chosen again.
+     - as W1
+   * - Q2
+     - Clean-clone CI. The step limit costs about 20%, not half, 80 us records do not settle yet, and
+       the lock bench ran nine times. Counted, the levers reached about 250 CPU-minutes.
+     - CI budget
+     - Per-run budgets in the plan, KLU measured first (about 5% on the whole circuit, nothing on
+       the master alone), lock_overshoot at both supply edges so the lock rows share six runs,
+       records that end once settled, and a 20 kHz READY count of 464 from the measured settling
+       (fundamental within 1% and THD within 0.5 dB of their final values at slow_cold).
+     - CPU per run and in total in ``doc/cpu_time.md``, from the clean-clone CI
+   * - Q3
+     - fast_hot. A 10 ns dead time from ordinary stages takes 33 to 42 of the kit's slowest cells and
+       more time points than the step limit.
+     - the first CPU lever would add cost
+     - A latch of two three-input NAND gates with a three-stage delay line a phase: 2.75 ns of dead
+       time at fast_hot, 3.03 at tt and 3.81 at slow_cold, 116 devices against 126 and two cap_cmim.
+     - bank row clock_dead_time (``dead_time_ns``, at least 2 ns) at every corner; time points per
+       microsecond in ``doc/cpu_time.md``
+   * - Q4
+     - tt, 100 kHz. The held AC is small-signal, while each cell's describing function at 25 mV
+       shifts the phase, so a gap read from the AC chases a true large-signal shift.
+     - W3's check reads a false gap; model_f0
+     - Open, with W3: the gap is taken between two transients at the same bias, and the model's f0
+       from a small sine.
+     - none yet (``margin`` and ``model`` in ``signoff/pending``)
+   * - Q5
+     - The drawn biquad. biquad_out is a parameterised biquad, which an extracted netlist cannot
+       take, and the f0 and noise decks do not reach the filter.
+     - f0 and gain rows on the extracted core
+     - Open, with the layout: biquad_out a subcircuit of its own, the held filter in the decks' own
+       circuit.
+     - none yet (``layout`` in ``signoff/pending``)

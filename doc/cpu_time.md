@@ -40,22 +40,63 @@ cost 22% more CPU in the master. bands has the 10 ns limit too: with 100 ns it s
 in a clean-clone run of the two-stage integrator. With the bank as it was, the lock point itself moved with these settings, and
 it agreed within 0.3 mV only after the bank's switch charge was removed.
 
+## Levers, each tried on 30 us first
+
+Each lever was tried on scratch copies of a run's deck, 30 us after run (the master, f0 deck on the 100 kHz
+band) or from EN (the whole circuit, thd deck), A and B in turn on a machine with 2 to 5 other processes
+busy. The ratio is the median of the pairs' CPU ratios. A lever is kept where it pays and moves no figure by
+more than 0.3 dB of THD, 0.2% of f0 or 0.2% of the locked tail.
+
+| lever | deck, corner | CPU, lever / without | points a us | figure that must not move | taken |
+|---|---|---|---|---|---|
+| KLU | f0, tt | ratio 1.02 (0.88 to 1.05) | 185 / 185 | tail 232.361 / 232.350 nA | no: device evaluation is 90% of the master's time |
+| KLU | f0, slow_cold | ratio 1.00 | 186 / 186 | tail unchanged | no |
+| KLU | thd, tt | 76 / 88 s, ratio 0.86 | 145 / 145 | BIASP within 0.1 uV | yes, whole-circuit benches |
+| KLU | thd, slow_cold | ratio 1.02 (0.87 to 1.17) | 142 / 142 | BIASP within 3 uV | yes (factor time halves, about 5% in all) |
+| chgtol 1e-13 | thd, tt | 47 / 67 s, ratio 0.71 | 124 / 145, rejected 23 / 596 | BIASP -2.9 uV; full run: THD -52.485 / -52.486 dB, idd 9.058 / 9.058 uA | yes, whole-circuit benches |
+| chgtol 1e-13 | thd, slow_cold | ratio 0.71 | 124 / 142 | BIASP +113 uV at 30 us | yes; the clean-clone run below shows the corner |
+| six-segment stacks in the filter cells | thd, tt | ratio 0.91; full run 550 / 646 s | 145 / 145 | f0 +0.13 / +0.09 / +0.04%, section Q -0.35%, THD -52.39 / -52.49 dB | yes |
+| four-segment stacks in the filter cells | thd, tt and slow_cold | ratio 0.87 and 0.69 | 144 / 145 | f0 +0.36% on 20 kHz | no (`doc/failures.md`) |
+| 17 load tails as 1.31 pF | f0, tt | ratio 0.96 | 185 / 185 | lock settle 58.5 / 54.5 us; 3 of 7 decks stopped | no |
+| abstol 1e-11, vntol 1e-5 | thd, tt | ratio 1.01 | 147 / 145 | | no |
+| clock generator without slow ramps, 10 ns limit | f0, tt | 58 / 50 s (not paired) | 218 / 218 | f0 +0.1 / -0.0 / +0.1% (full f0 run at tt) | yes, for robustness: it costs no points and removes the starved ramps |
+| no step limit, old generator | f0, tt / slow_cold | 38 / 50 s at tt | 144 / 218 at tt | slow_cold stopped at 7.0 us | no |
+| no step limit, new generator | f0, tt / slow_cold | 51 / 58 s at tt | 133 / 218 at tt | slow_cold stopped at 3.3 us | no: the limit stays |
+
+The master spends its time evaluating about 300 PSP devices at 4 to 6 Newton iterations a point, and its
+points sit in the first 70 ns after each clock edge (about 60 a edge), so neither the solver nor the step
+limit moves it much. What cut its cost was the record length.
+
+| record lever | run | before | after |
+|---|---|---|---|
+| f0 records that end once settled (checked every 5 us, 0.15% in the deck, 0.2% in the post) | f0, tt | 150 us a band | 87, 57 and 62 us (20, 50, 100 kHz), 291 s of CPU |
+| the same | f0, slow_cold | 150 us a band | 97, 62 and 112 us, 455 s |
+| lock: step once settled, 60 us after it | lock, tt, 1.2 V | 210 us a band | 144, 110 and 120 us, 557 s |
+| lock_overshoot at both supply edges, shared with lock_settle | lock | nine runs | six runs |
+| 20 kHz READY after 464 cycles, not 512 | from_enable, tt | 625 us | 577 us, 1,278 s |
+| the same | bands, tt | 1075 us | 1027 us, 2,478 s (before KLU, chgtol and the six-segment stacks) |
+
+The READY count was set from two from_enable runs with the old count, at tt and slow_cold. In two-period
+windows stepped by 1 us, the fundamental came within 1% and the THD within 0.5 dB of their final values 422
+us (tt) and 463 us (slow_cold) after EN, 410.5 and 451.5 cycles after the preset. 464 = 256 + 128 + 64 + 16
+covers slow_cold with 12.5 cycles to spare and comes from the carry chain at no cost. On the fundamental
+alone 384 cycles would do, but the judged slow_cold THD would then read about 1.3 dB worse.
+
 ## Bench lengths
 
 | bench | simulated | time-out |
 |---|---|---|
 | thd | 250 us from EN on 100 kHz, 10 periods judged from 150 us | 30 minutes |
-| bands | 1075 us: 100 kHz, 50 kHz from 160 us, 20 kHz from 460 us; two periods judged after each READY | 100 minutes |
-| from_enable | 625 us from EN on 20 kHz; READY at 523.5 us, two periods judged | 60 minutes |
-| f0 | three 150 us runs of the master from run, one a band, then three AC sweeps of the held filter | 45 minutes |
-| lock | three 210 us runs of the master from run, clock step at 150 us | 45 minutes |
+| bands | 1027 us: 100 kHz, 50 kHz from 160 us, 20 kHz from 460 us; two periods judged after each READY | 95 minutes |
+| from_enable | 577 us from EN on 20 kHz; READY at 475.5 us, two periods judged | 55 minutes |
+| f0 | the master from run on each band until its tail is settled (at most 150 us), then three AC sweeps of the held filter | 45 minutes |
+| lock | the master from run on each band until settled (at most 150 us), a 5% clock step, then 60 us | 45 minutes |
 | noise | 80 us of master on 100 kHz and one .noise sweep | 20 minutes |
 | bank, master_chop | a few tens of us of the bank and of the replica alone | 10 minutes |
 
-The lock and f0 records stay at 150 us before the hold window or the clock step: with the two-stage
-integrator the 20 kHz tail at slow_cold, 1.08 V settles only 73.5 us after run, and the settled-record
-rule then needs 20 flat periods after that. bands is the longest single run, about an hour with every core
-busy, so it bounds the wall time of CI whatever the number of cores.
+The f0 and lock records end at the first checkpoint where the period-mean tail has moved less than 0.15%
+between the two halves of its last 20 periods, and never run past the old 150 us. bands is the longest
+single run, so it bounds the wall time of CI whatever the number of cores.
 
 ## Clean-clone CI
 

@@ -84,3 +84,18 @@ gate-level netlist in Icarus through d_cosim, and only its output buffers are on
 | failure | cause | fix |
 |---|---|---|
 | At slow_cold the 100 kHz band locks with a unit tail of 130 nA (218 nA at tt), and the held filter's f0 comes out 34.5% low (32.7% after the replica change). The 50 kHz band is 15.3% off (13.4%). | The bank moved only 53% of its ideal charge at slow_cold (design-review case C1): a minimum transmission gate a switch, with a select switch in series on the mid and hi groups. | Gated phases a group with one switch at each plate, then the repair of the switches' charge (tuning master). In the clean-clone run of this bank, f0 at slow_cold is 3.3, 2.4 and 3.0% high. |
+
+## Simulation cost
+
+These came up while the CI's CPU time was cut. Each lever was tried on 30 us scratch copies of the decks
+before it was taken (`doc/cpu_time.md`), and the figures below are from single-bench runs on the schematic.
+
+| failure | cause | fix |
+|---|---|---|
+| Four 0.15/1.5 um segments in each load stack of the filter cells moved the held filter's f0 by +0.36% on 20 kHz and +0.22% on 50 kHz at tt (f0 runs against eight segments), over the 0.2% that a cost lever may move it. Section Q fell 0.9% and the filter's gain 0.25 dB. | The cell gain falls from 43.5 to 41.7 dB, so the integrators' losses grow and the peak of the held filter moves. The biquad bench did not show it, because it searches the bias that centres its own peak. | Six 0.15/1 um segments a side: f0 moves +0.13, +0.09 and +0.04%, section Q -0.35% at every corner, gain -0.10 dB, at 25% fewer devices in the filter cells (9 to 15% less CPU on the thd deck at tt). The replica keeps eight segments, since it sets the bias. |
+| The 17 tail units that load BIASP in the master's benches, replaced by their 1.31 pF, moved the 20 kHz lock settling at tt from 54.5 to 58.5 us, and 3 of 7 trial decks stopped with timestep too small at a chop edge. | The capacitance of the tails changes with the bias (1.31 pF on 20 kHz to 2.07 pF on 100 kHz), and a fixed capacitor to ground or to VDD is not the same load at the chop edges. | Not taken. It saved only about 4% of the master's CPU. |
+| A clock generator with five 1 um inverter stages a delay line (edges under 1 ns, 2.5 ns of dead time) stopped the master's runs with timestep too small at clock edges at tt (7.0 to 30.5 us in). | Most likely more stages switching inside one time step at each edge. | Three stages of 0.15/1.6 um NMOS and 0.3/1.6 um PMOS a line: 2.75 ns of dead time at fast_hot, 3.8 ns at slow_cold, edges of at most 2 ns, no stop. |
+| Without the 10 ns step limit, the master's 30 us trial at slow_cold still stopped with timestep too small, at 3.3 us with the new clock generator (7.0 us with the old one). At tt it ran to the end, with 4,002 time points against 6,527 and 11% less CPU. | Not found. The starved ramps are gone, so it is not the phase-1 edge of the old generator. | The 10 ns step limit stays in every master and whole-circuit deck. Note that `tran 10n T` alone limits the step to 10 ns as well, since ngspice's default maximum step is the print step. |
+| With records that end once settled, f0 of the 20 kHz band at slow_cold read 3.52% high against 4.0% from a 150 us record (f0 runs). The other bands moved by at most 0.12%. | The 20 kHz tail at slow_cold still creeps slowly when it first passes the settled-record rule at 97 us. The rule bounds the drift over the last 20 periods, not the distance to the final value. | Kept, since both figures lie well inside the 8% row and the record is the rule's own. The slow creep is the tail headroom at slow_cold, which the corner work removes. |
+| Lock records that ended as soon as the record after the clock step passed the same rule read an overshoot of 1.3 to 1.9% of the step at tt, against 0.2 to 0.3% from a full record. | A tail still creeping by 0.1% passes the rule, and its final value then lies below the true one. | The step comes as soon as the record before it is settled, and every band runs a fixed 60 us after it. |
+| The first run-time clock step (a second pulse source whose delay was moved by `alter` at a stop, chosen by a switch flag) stopped the 100 kHz lock run with timestep too small at 67.62 us. | A pulse whose delay lay beyond the stop never set its breakpoints, so its edges were stepped over. | The clock and chop pulses themselves are altered to 1.05 MHz at a stop where both are low, starting at the next even microsecond. |
