@@ -26,9 +26,10 @@ rin in_src in 10k
 * rshunt (1 TOhm from every node, leakage level) lets the slow_cold operating point converge, most likely by
 * holding the stack nodes between off switches. A 10 ns step limit, as in thd and from_enable: with 100 ns
 * this run stopped at 992.5 us with timestep too small at tt, after the two-stage integrator came in.
-* KLU cuts the factor time of the whole circuit by half (about 5% of CPU) with the same points and figures.
-* chgtol 1e-13 stops most rejected points at the logic's edges (29% less CPU, THD within 0.01 dB at tt).
-.option reltol=1e-3 itl4=100 xmu=0.3 rshunt=1e12 chgtol=1e-13 klu
+* KLU halves the whole circuit's factor time (about 5% of CPU) with the same points and figures.
+* chgtol 1e-13 would save 29% more, but then the co-simulation's Icarus shim stopped the thd run at fast_hot
+* with a time reversal at a rejected step.
+.option reltol=1e-3 itl4=100 xmu=0.3 rshunt=1e12 klu
 .control
 set num_threads=1
 set xtrtol=7
