@@ -9,8 +9,12 @@ thd: whole circuit on the 100 kHz band, from enable to lock, then ten periods of
 .param band1_a=1 band1_b=1 band1_c=1 band0_a=0 band0_b=0 band0_c=0
 .include $ROOT/benches/top_sources.inc
 
+* The logic's outputs come 10 ns (the step limit) after its events, not the default 1 ns, so no output
+* lies more than one step back and cuts an accepted step. With 1 ns and chgtol 1e-13, most likely a cut
+* step that did not converge took the thd run at fast_hot back before the logic's own time (a time
+* reversal in the Icarus shim).
 * this image dumps the core's activity from 150 us into control.vcd
-.model control_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/control_thd.vvp"]
+.model control_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/control_thd.vvp"] delay=10n
 .include $ROOT/benches/control_cosim.inc
 
 * 40 mVpp square wave about VCM, ten clock periods long, edges between clock edges
@@ -23,9 +27,8 @@ rin in_src in 10k
 * holding the stack nodes between off switches. A 10 ns step limit made the slow_cold time-step stops rare
 * (20 ns did not); it does not rule them out.
 * KLU halves the whole circuit's factor time (about 5% of CPU) with the same points and figures.
-* chgtol 1e-13 would save 29% more, but then the co-simulation's Icarus shim stopped the thd run at fast_hot
-* with a time reversal at a rejected step.
-.option reltol=1e-3 itl4=100 xmu=0.3 rshunt=1e12 klu
+* chgtol 1e-13 (default 1e-14) cuts the time points by 18% (30 us at tt), THD within 0.03 dB at every corner.
+.option reltol=1e-3 itl4=100 xmu=0.3 rshunt=1e12 klu chgtol=1e-13
 .control
 set num_threads=1
 set xtrtol=7

@@ -99,3 +99,5 @@ before it was taken (`doc/cpu_time.md`), and the figures below are from single-b
 | With records that end once settled, f0 of the 20 kHz band at slow_cold read 3.52% high against 4.0% from a 150 us record (f0 runs). The other bands moved by at most 0.12%. | The 20 kHz tail at slow_cold still creeps slowly when it first passes the settled-record rule at 97 us. The rule bounds the drift over the last 20 periods, not the distance to the final value. | Kept, since both figures lie well inside the 8% row and the record is the rule's own. The slow creep is the tail headroom at slow_cold, which the corner work removes. |
 | Lock records that ended as soon as the record after the clock step passed the same rule read an overshoot of 1.3 to 1.9% of the step at tt, against 0.2 to 0.3% from a full record. | A tail still creeping by 0.1% passes the rule, and its final value then lies below the true one. | The step comes as soon as the record before it is settled, and every band runs a fixed 60 us after it. |
 | The first run-time clock step (a second pulse source whose delay was moved by `alter` at a stop, chosen by a switch flag) stopped the 100 kHz lock run with timestep too small at 67.62 us. | A pulse whose delay lay beyond the stop never set its breakpoints, so its edges were stepped over. | The clock and chop pulses themselves are altered to 1.05 MHz at a stop where both are low, starting at the next even microsecond. |
+| With chgtol 1e-13 in the whole-circuit benches, the clean-clone thd run at fast_hot logged "XSPICE time is behind vtime" and "time reversal in Icarus Shim VPI" at 48.50 us, so the run failed. A 50 us scratch copy of the deck repeats it at the same time. | Most likely a logic output that comes more than the co-simulation's output delay (d_cosim `delay`, 1 ns by default) after the last accepted point: d_cosim then cuts the step back to just after the output, and when that shorter step did not converge ngspice went back before the time the logic had already reached. The logic's outputs come about 1 ns of gate delay after each clock edge in the Icarus netlist. `irreversible=1` on the d_cosim model changed nothing: the same message came at the same time. | `delay=10n`, the step limit, on the d_cosim model of thd, bands and from_enable: an output never lies more than one step back, so no step is cut for it. The same 50 us copy then ran without the message. The logic's outputs now follow the clock edge by 11 ns instead of 2 ns in these benches (CHOP at the buffer's output, tt), inside the 500 ns phase. |
+| With the master's benches on trapezoidal integration and chgtol 1e-13, the 50 kHz lock_overshoot at tt, 1.32 V read 0.86% against 0.18% with gear (single lock runs at tt). | The figure lies under the tail's own period-to-period ripple on that band (1.1%), so it reads the ripple at the point the post samples, not a loop overshoot. The final tails moved by 0.03 to 0.05%. | Kept: the row's limit is 20%. |
