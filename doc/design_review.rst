@@ -71,7 +71,7 @@ a row that is still in ``signoff/pending``.
      - Small replica devices give 1.7 mV offset sigma, or 7% of f0 at 25 mV.
      - blocks the mismatch rows
      - The replica is chopped at fCLK/2 and the integrator has large devices.
-     - f0 mismatch rows: every sample within 4.9%
+     - f0 mismatch rows: every sample within 7.6% (third clean-clone run)
    * - R9
      - The replica output sits at VCM while its diode sits at VGS, a systematic offset of
        (0.45 V - VGS)/A0 that chopping keeps.
@@ -117,10 +117,10 @@ a row that is still in ``signoff/pending``.
        left 14% of the packet as switch charge in X, so f0 locked 13 to 16% low on every band. The
        x-side switches now open first, the two switches on the x-side plate have the same drive, and
        the switches are 0.3/0.3 um a unit (48 ns at slow_cold).
-     - ``bank`` rows bank_charge and bank_offset at every corner (clean-clone run of this circuit: charge error 0.016, 0.0095 and 0.0034%, offset 0.082, 0.030 and
-       0.053% at tt, slow_cold and fast_hot); f0 rows at every
-       corner: 2.5, 2.7 and 2.4% high at tt, 4.0, 3.5 and 4.9% high at slow_cold, 0.4, 1.5 and 1.3% high
-       at fast_hot
+     - ``bank`` rows bank_charge and bank_offset at every corner (third clean-clone run: charge error
+       0.029, 0.0076 and 0.0026%, offset 0.053, 0.042 and 0.019% at tt, slow_cold and fast_hot); f0
+       rows at every corner: 2.7, 2.6 and 2.5% high at tt, 3.7, 3.8 and 5.2% high at slow_cold, 0.2, 1.4
+       and 1.3% high at fast_hot
    * - C2
      - tt, 100 kHz. The loop settled with a 20 us tail, the lock bench took its final value while
        the tail still moved by 2.5% (87.5 us read, 118.5 us true), and f0 was held on a moving bias.
@@ -128,8 +128,8 @@ a row that is still in ``signoff/pending``.
      - Preset near each band's own lock point, per-band Cint, and the settled-record rule: a final
        value only where the period-mean tail drifted less than 0.2% over its last 20 periods, else no
        figure.
-     - lock ``settle_us`` and ``peak_*_pct``: with the two-stage integrator 51.5 to 59.5 us at tt, 49.5 to 55.5 us
-       at fast_hot and 31.5 us at slow_cold, 1.32 V; at slow_cold, 1.08 V the 100 kHz tail has not
+     - lock ``settle_us`` and ``peak_*_pct``: 50.5 to 58.5 us at tt, 48.5 to 53.5 us at fast_hot and
+       31.5 us at slow_cold, 1.32 V (third clean-clone run); at slow_cold, 1.08 V the 100 kHz tail has not
        settled 60 us after the clock step (tail headroom, open); f0 ``iu_*_na``
        (every band settled in the f0 records at every corner and in all 10 samples); tests of
        ``settled_final``
@@ -142,8 +142,8 @@ a row that is still in ``signoff/pending``.
        94 to 105 dB at tt and slow_cold in block runs. The single-stage cascoded OTA before it gave
        59 to 64 dB. X is read 10 ns before phi2 falls, where the x switches open, and before the
        clock edge that swaps the chop.
-     - lock ``x_err_mv`` at every corner: 0.008 to 0.063 mV at tt, 0.009 to 0.118 mV at
-       slow_cold, 0.059 to 0.086 mV at fast_hot
+     - lock ``x_err_mv`` at every corner: at most 0.045 mV at tt, 0.060 mV at slow_cold and 0.027 mV
+       at fast_hot (third clean-clone run)
    * - C4
      - tt, 20 kHz. Compression and a 2.9% chop swap charge pushed f0 up together, and the 1/4 um
        tails matched to 2.7% sigma.
@@ -159,9 +159,9 @@ a row that is still in ``signoff/pending``.
      - function_typ, function_corners, thd_100k and supply_current unmeasured
      - The logic's gate-level netlist runs in Icarus through d_cosim, with its output buffers on
        transistors, and the logic core's current comes from OpenSTA on the run's own VCD.
-     - thd, bands and from_enable at every corner they run: thd_db -52.5 at tt with idd_ua 9.06, -41.0 at
-       slow_cold and -52.5 at fast_hot; bands thd_worst_db -48.9; from_enable -49.0 at tt, -49.2 at
-       slow_cold and -47.8 at fast_hot. The slow_cold runs need rshunt for their operating point and
+     - thd, bands and from_enable at every corner they run (third clean-clone run): thd_db -52.4 at tt
+       with idd_ua 8.89, -41.0 at slow_cold and -52.4 at fast_hot; bands thd_worst_db -48.7;
+       from_enable -48.7 at tt, -49.0 at slow_cold and -46.3 at fast_hot. The slow_cold runs need rshunt for their operating point and
        a 10 ns step limit (``doc/failures.md``)
    * - P1
      - 20 kHz from EN. READY needs 512 cycles, so a 450 us from_enable run ends before READY.
@@ -176,7 +176,8 @@ a row that is still in ``signoff/pending``.
      - f0 mismatch rows
      - dV = 22 mV, the flat minimum of the worst 20 kHz stack (8.4% against 8.5% at 25 mV and 8.6% at
        18 mV, worked from the first circuit's terms), with the integrator pair kept at 200 um2.
-     - f0 mismatch rows at 22 mV: at most 5.1, 5.6 and 5.0% over the 10 samples (two-stage integrator)
+     - f0 mismatch rows at 22 mV: at most 7.6, 6.7 and 6.0% over the 10 samples (third clean-clone run;
+       the draws changed with the device count, ``doc/failures.md``)
    * - P3
      - EN rising. X was released with EN, so the preset's charge on Cint came out of Chold when
        PRESET ended, and the 20 kHz tail overshot to twice its final value.
@@ -197,9 +198,12 @@ a row that is still in ``signoff/pending``.
      - CI over its time
      - The lock rows share six supply-edge runs, f0 and lock records end once the settled-record
        rule is met, the 20 kHz READY count comes from the measured settling, six-segment load stacks
-       in the filter cells, KLU and chgtol 1e-13 in the whole-circuit benches, and a clock generator
-       without slow ramps. The step limit stays, since a trial without it still stopped.
-     - CPU and wall time of the clean-clone CI, per run, in ``doc/cpu_time.md``
+       in the filter cells, KLU and chgtol 1e-13 in the whole-circuit benches (with a 10 ns output delay
+       on the co-simulated logic, which chgtol needs), trapezoidal integration with chgtol 1e-13 in the
+       master's benches, and a clock generator without slow ramps. The step limit stays, since a trial
+       without it still stopped.
+     - CPU and wall time of the clean-clone CI, per run, in ``doc/cpu_time.md``: 185 CPU-minutes and
+       26.4 minutes in the third run; bands still takes 25.9 minutes, 0.9 over the 25 allowed to one run
    * - W3
      - tt, 100 kHz. The whole circuit's f0 reads about 1.4% under the held filter's AC at the same
        BIASP, cause not found.
@@ -234,7 +238,8 @@ a row that is still in ``signoff/pending``.
        the master alone), lock_overshoot at both supply edges so the lock rows share six runs,
        records that end once settled, and a 20 kHz READY count of 464 from the measured settling
        (fundamental within 1% and THD within 0.5 dB of their final values at slow_cold).
-     - CPU per run and in total in ``doc/cpu_time.md``, from the clean-clone CI
+     - CPU per run and in total in ``doc/cpu_time.md``, from the clean-clone CI: 185 CPU-minutes in
+       all; bands, from_enable and thd over their per-run budgets, f0 and lock under theirs
    * - Q3
      - fast_hot. A 10 ns dead time from ordinary stages takes 33 to 42 of the kit's slowest cells and
        more time points than the step limit.

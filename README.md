@@ -62,30 +62,31 @@ whole-circuit benches run that netlist in Icarus through d_cosim, and only the l
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from the clean-clone `.ci/run` of
-this circuit (`signoff run signoff/disgmc.toml`, SIGNOFF OPEN: everything that failed is in
-`signoff/pending`). Corners: tt is 1.2 V and 27 C, slow_cold is ss at 1.08 V and 0 C with wcs passives,
+Every figure below comes from the schematic (no layout is drawn yet), from the third clean-clone `.ci/run`
+of `doc/cpu_time.md` (commit 385df84, `signoff run signoff/disgmc.toml`, SIGNOFF OPEN: everything that
+failed is in `signoff/pending`). Corners: tt is 1.2 V and 27 C, slow_cold is ss at 1.08 V and 0 C with wcs passives,
 fast_hot is ff at 1.32 V and 70 C with bcs passives.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| thd_100k | at most -40 dB | -52.5 dB | -41.0 dB | -52.5 dB | met |
-| function_typ (bands) | at most -40 dB | -48.9 dB (100 / 50 / 20 kHz: -52.5 / -51.7 / -48.9) | | | met |
-| function_corners (from_enable) | at most -40 dB | -49.0 dB | -49.2 dB | -47.8 dB | met |
-| f0_100k_typ | at most 3% | 2.4% high | | | met |
-| f0_20k / f0_50k / f0_100k | at most 8% | 2.5 / 2.7 / 2.4% high | 4.0 / 3.5 / 4.9% high | 0.4 / 1.5 / 1.3% high | met |
-| f0 mismatch rows, 10 samples | at most 10% | worst 5.1 / 5.6 / 5.0% | | | met |
-| gain_100k | -2 to +1 dB | -0.36 dB | -0.52 dB | -0.40 dB | met |
-| lock_settle | at most 100 us | 51.5 to 59.5 us | no value at 1.08 V (100 kHz not settled after the clock step); 31.5 us at 1.32 V | 49.5 to 55.5 us | open |
-| lock_overshoot | at most 20% | 0.22% | no value | 0.91% | open |
-| noise | at most 300 uV | 207 uV | 192 uV | 227 uV | met (stretch 200 uV missed at tt and fast_hot) |
-| supply_current | at most 11 uA | 9.06 uA (8.13 transient plus 0.93 logic core) | | | met |
+| thd_100k | at most -40 dB | -52.4 dB | -41.0 dB | -52.4 dB | met |
+| function_typ (bands) | at most -40 dB | -48.7 dB (100 / 50 / 20 kHz: -52.4 / -51.6 / -48.7) | | | met |
+| function_corners (from_enable) | at most -40 dB | -48.7 dB | -49.0 dB | -46.3 dB | met |
+| f0_100k_typ | at most 3% | 2.5% high | | | met |
+| f0_20k / f0_50k / f0_100k | at most 8% | 2.7 / 2.6 / 2.5% high | 3.7 / 3.8 / 5.2% high | 0.2 / 1.4 / 1.3% high | met |
+| f0 mismatch rows, 10 samples | at most 10% | worst 7.6 / 6.7 / 6.0% | | | met |
+| gain_100k | -2 to +1 dB | -0.46 dB | -0.62 dB | -0.50 dB | met |
+| lock_settle | at most 100 us | 50.5 to 58.5 us | no value at 1.08 V (100 kHz not settled after the clock step); 31.5 us at 1.32 V | 48.5 to 53.5 us | open |
+| lock_overshoot | at most 20% | 0.36 to 0.86% | no value at 1.08 V; 0.60% at 1.32 V | 1.03 to 1.05% | open |
+| noise | at most 300 uV | 206 uV | 191 uV | 227 uV | met (stretch 200 uV missed at tt and fast_hot) |
+| supply_current | at most 11 uA | 8.89 uA (7.96 transient plus 0.93 logic core) | | | met |
 | replica_swap_charge (own row) | at most 1% | 0.015% | 0.84% | 0.34% | met |
-| bank_charge (own row) | at most 0.5% | 0.016% | 0.0095% | 0.0034% | met |
-| bank_offset (own row) | at most 1% | 0.082% | 0.030% | 0.053% | met |
+| bank_charge (own row) | at most 0.5% | 0.029% | 0.0076% | 0.0026% | met |
+| bank_offset (own row) | at most 1% | 0.053% | 0.042% | 0.019% | met |
+| clock_dead_time (own row) | at least 2 ns | 3.03 ns | 3.81 ns | 2.75 ns | met |
 
-The lock bench also prints X's distance from VCM at the end of phase 2 (x_err_mv): at most 0.063 mV at
-tt, 0.12 mV at slow_cold and 0.086 mV at fast_hot. The model, logic bench, reset test and flow rows are
+The lock bench also prints X's distance from VCM at the end of phase 2 (x_err_mv): at most 0.045 mV at
+tt, 0.060 mV at slow_cold and 0.027 mV at fast_hot. The model, logic bench, reset test and flow rows are
 not built yet. The filter alone on a bench bias (`make biquad`, tt, an earlier run): section Q 1.977,
 section peak gain -0.12 dB, unit tail for f0 = 100 kHz 237 nA.
 
@@ -97,7 +98,8 @@ line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fail
 `signoff/pending`, which CI prints.
 
 The main job, the whole circuit at typical on the 100 kHz band (THD, gain and supply current, with the
-logic co-simulated) and the held filter's f0 and gain on every band:
+logic co-simulated) and the held filter's f0 and gain on every band, runs both benches side by side and
+takes about 9 minutes on a fresh clone (`doc/cpu_time.md`):
 
     make typical
 

@@ -1,8 +1,9 @@
 # Simulation cost
 
 Every figure here is the CPU time of one ngspice process with one thread on this design machine (8 cores),
-from the schematic. A process runs about twice as fast on an idle machine as with every core busy, so each
-row says which. The bench lengths and the `minutes` of each bench in `signoff/disgmc.toml` were set from
+from the schematic. In the earlier rows a process ran about twice as fast on an idle machine as with every
+core busy, so each row says which. In the third clean-clone run below, the thd run at tt took 9.2 minutes
+with every core busy and 9.2 minutes alone in `make typical`. The bench lengths and the `minutes` of each bench in `signoff/disgmc.toml` were set from
 these figures.
 
 ## Cost per simulated microsecond
@@ -30,7 +31,10 @@ these figures.
 | whole circuit with the two-stage integrator, 250 us from EN on 100 kHz, slow_cold | trapezoidal, xmu 0.3, trtol 7, rshunt 1e12, 10 ns step limit | | 917 s | scratch copy of the thd deck, 8 processes busy |
 
 In the last three rows the locked unit tail read 240.0, 240.6 and 239.3 nA, so reltol 1e-3 with gear moves
-it by 0.25%. The master's benches (f0, lock, noise) now use gear at reltol 1e-3. chgtol 1e-16, which the bank bench needs for its femtocoulomb figures, moved the same tail by 0.2% (240.1 against 240.6 nA) at 2.4 times the CPU (6.5 against 2.7 minutes on an idle machine), so those benches keep the default. The whole-circuit benches
+it by 0.25%. The master's benches (f0, lock, noise) used gear at reltol 1e-3 until the levers below moved them
+to trapezoidal integration with xmu 0.3 and chgtol 1e-13. chgtol 1e-16, which the bank bench needs for its
+femtocoulomb figures, moved the same tail by 0.2% (240.1 against 240.6 nA) at 2.4 times the CPU (6.5 against
+2.7 minutes on an idle machine), so only the bank bench has it. The whole-circuit benches
 use trapezoidal integration with xmu 0.3 and trtol 7, which also removed the "timestep too small" stops
 at tt (`doc/failures.md`). The slow_cold runs need more (`doc/failures.md`): every bench that holds the
 master has rshunt 1e12 for its operating point, and thd, from_enable, f0, lock and noise limit the step to
@@ -53,8 +57,11 @@ more than 0.3 dB of THD, 0.2% of f0 or 0.2% of the locked tail.
 | KLU | f0, slow_cold | ratio 1.00 | 186 / 186 | tail unchanged | no |
 | KLU | thd, tt | 76 / 88 s, ratio 0.86 | 145 / 145 | BIASP within 0.1 uV | yes, whole-circuit benches |
 | KLU | thd, slow_cold | ratio 1.02 (0.87 to 1.17) | 142 / 142 | BIASP within 3 uV | yes (factor time halves, about 5% in all) |
-| chgtol 1e-13 | thd, tt | 47 / 67 s, ratio 0.71 | 124 / 145, rejected 23 / 596 | BIASP -2.9 uV; full run: THD -52.485 / -52.486 dB, idd 9.058 / 9.058 uA | yes, whole-circuit benches |
-| chgtol 1e-13 | thd, slow_cold | ratio 0.71 | 124 / 142 | BIASP +113 uV at 30 us | yes; the clean-clone run below shows the corner |
+| chgtol 1e-13 | thd, tt | 47 / 67 s, ratio 0.71 | 124 / 145, rejected 23 / 596 | BIASP -2.9 uV; full run: THD -52.485 / -52.486 dB, idd 9.058 / 9.058 uA | first yes; then out again, since the first clean-clone run below failed at fast_hot with a time reversal in the co-simulation (`doc/failures.md`) |
+| chgtol 1e-13 | thd, slow_cold | ratio 0.71 | 124 / 142 | BIASP +113 uV at 30 us | as above |
+| d_cosim `irreversible=1`, with chgtol 1e-13 | thd, tt; full run at fast_hot | 83 / 81 s (not paired) | | BIASP unchanged at 30 us; the same time reversal at 48.50 us at fast_hot | no: it changes nothing |
+| d_cosim output delay 10 ns (default 1 ns) | thd, tt | 76 / 72 s (not paired) | 164 / 161, rejected 384 / 356 | CHOP 11.3 ns after the CLK edge against 2.2 ns; BIASP +1.0 mV at 30 us, still locking | only with chgtol, below |
+| output delay 10 ns and chgtol 1e-13 | thd, tt; 50 us at fast_hot | 60 / 72 s (not paired) | 131 / 161, rejected 80 / 356 | no time reversal at fast_hot, where chgtol alone met it at 48.50 us; full runs: THD -52.39 / -52.38 dB (tt), -41.01 / -41.00 (slow_cold), -52.40 / -52.37 (fast_hot) | yes, whole-circuit benches |
 | six-segment stacks in the filter cells | thd, tt | ratio 0.91; full run 550 / 646 s | 145 / 145 | f0 +0.13 / +0.09 / +0.04%, section Q -0.35%, THD -52.39 / -52.49 dB | yes |
 | four-segment stacks in the filter cells | thd, tt and slow_cold | ratio 0.87 and 0.69 | 144 / 145 | f0 +0.36% on 20 kHz | no (`doc/failures.md`) |
 | 17 load tails as 1.31 pF | f0, tt | ratio 0.96 | 185 / 185 | lock settle 58.5 / 54.5 us; 3 of 7 decks stopped | no |
@@ -62,10 +69,14 @@ more than 0.3 dB of THD, 0.2% of f0 or 0.2% of the locked tail.
 | clock generator without slow ramps, 10 ns limit | f0, tt | 58 / 50 s (not paired) | 218 / 218 | f0 +0.1 / -0.0 / +0.1% (full f0 run at tt) | yes, for robustness: it costs no points and removes the starved ramps |
 | no step limit, old generator | f0, tt / slow_cold | 38 / 50 s at tt | 144 / 218 at tt | slow_cold stopped at 7.0 us | no |
 | no step limit, new generator | f0, tt / slow_cold | 51 / 58 s at tt | 133 / 218 at tt | slow_cold stopped at 3.3 us | no: the limit stays |
+| chgtol 1e-13 with gear | f0 with the hi group alone, tt / slow_cold | 23 / 40 s at tt, 35 / 48 s at slow_cold (not paired) | | tail -0.21% at tt, -0.09% at slow_cold, 30 us in | no: trapezoidal below moves the tail less |
+| trapezoidal, xmu 0.3 | f0 with the hi group alone, tt / slow_cold | 32 / 40 s, 34 / 48 s (not paired) | | tail +0.04% / +0.03% | with chgtol, below |
+| trapezoidal, xmu 0.3, chgtol 1e-13 | f0 with the hi group alone, tt / slow_cold; 72 us of the 100 kHz band at fast_hot | ratio 0.78 (0.61 to 0.95) at tt; 30 / 48 s at slow_cold and 79 / 106 s at fast_hot (not paired) | 144 / 211 at fast_hot, rejected 141 / 1982 | tail +0.04% / -0.07% at 30 us; full runs: f0 -0.12 / -0.09 / +0.02% at tt and -0.05 / -0.05 / -0.06% at slow_cold, final lock tails -0.03 to -0.05% at tt; at fast_hot f0 -0.35 to -0.40%, toward the reltol 1e-4 runs (`doc/failures.md`) | yes, master benches (f0, lock, noise) |
 
 The master spends its time evaluating about 300 PSP devices at 4 to 6 Newton iterations a point, and its
 points sit in the first 70 ns after each clock edge (about 60 a edge), so neither the solver nor the step
-limit moves it much. What cut its cost was the record length.
+limit moves it much. What cut its cost was the record length, and then a looser charge tolerance, which
+takes fewer points at each edge.
 
 | record lever | run | before | after |
 |---|---|---|---|
@@ -100,33 +111,46 @@ single run, so it bounds the wall time of CI whatever the number of cores.
 
 ## Clean-clone CI
 
-The clean-clone `.ci/run` of the two-stage integrator (10 ns step limits, rshunt) took 79.2 minutes of wall
-time and 585 minutes of CPU on 8 cores, every core busy for most of it. The earlier circuit took 64.5 and
-470 minutes. Each bench's CPU in that run, one process a corner or sample:
+CI's budget is 200 CPU-minutes and 35 minutes of wall time for a clean-clone `.ci/run` on 8 cores, with
+no single run over 25 minutes. The plan gives each run a budget of its own: bands 20, from_enable 12, thd 5,
+f0 5 and lock 8 CPU-minutes. Three clean clones were run on this machine (8 cores) while the levers went in.
+The job's figures are `/usr/bin/time` of the whole `.ci/run`, user plus system time. Each run's figure is
+the time from its deck to its finished log in its run folder (`build/signoff/disgmc/spec/BENCH/CORNER`).
+With every core busy that is the CPU time of its single-threaded ngspice process, and the runs add up to
+the job less its set-up and tests (under a minute).
 
-| bench | minutes a run |
-|---|---|
-| bands (tt) | 57 |
-| from_enable | 33 to 38 |
-| lock (9 runs: 3 corners, 3 supplies) | 17 to 23 |
-| f0 (3 corners and 10 samples) | 12 to 16 |
-| thd | 12 to 16 |
-| noise, bank | 1 to 2 |
-| master_chop | under 1 |
+| clean clone | commit | levers in it | wall time | CPU, whole job | runs summed | verdict |
+|---|---|---|---|---|---|---|
+| before the levers | two-stage integrator | none | 79.2 min | 585 min | | SIGNOFF OPEN |
+| first | 90c031c | records that end once settled, READY after 464 cycles, six lock runs, the clock generator without slow ramps, six-segment stacks, KLU and chgtol 1e-13 in the whole-circuit benches | 30.1 min | 221.1 min | 221.0 min | SIGNOFF FAIL: time reversal in the co-simulation of thd at fast_hot |
+| second | c30e455 | the same without chgtol | 33.9 min | 250.8 min | 250.7 min | SIGNOFF OPEN |
+| third | 385df84 | chgtol 1e-13 back in the whole-circuit benches with a 10 ns logic output delay; trapezoidal integration and chgtol 1e-13 in the master's benches | 26.4 min | 185.4 min | 185.2 min | SIGNOFF OPEN |
 
-The plan's 30 minutes for the whole of CI, and the 35 minutes at most, are not met: bands alone takes
-57 minutes under that load, and a perfect spread of 585 CPU minutes over 8 cores would still take 73.
-Both are set by the whole circuit's cost per simulated microsecond (about 3.2 s with every core busy; the
-tuning master alone costs about 2.2 s in its own benches, table above) and by the READY counts, which fix the lengths of bands and
-from_enable. Neither has been cut yet.
+The third run meets the budget of 200 CPU-minutes and 35 minutes. On 2 cores the same CPU would take about
+93 minutes, inside CI's two hours.
+Each bench in the third run, one process a corner, supply or sample:
 
-One place to look, measured but not tried in the circuit: the filter cells' load mirrors are stacks of
-eight 0.15/0.75 um segments a side, 288 of the whole circuit's roughly 650 MOSFETs. In a DC run of one
-gm_cell at the 100 kHz bias (BIASP 0.72 V, tt, output held at VCM; a scratch deck), four 1.5 um segments
-gave 41.6 dB of cell gain against 43.4 dB for eight, two 3 um segments 39.7 dB and one 6 um device 38.0
-dB, with the same 1.60 uS. Four segments would take 144 devices out, at 1.8 dB of cell gain. In the biquad bench at tt
-(`signoff sim ... biquad --corner tt` on a scratch copy) the section Q went from 1.977 to 1.959 and the
-section peak gain from -0.12 to -0.20 dB, with f0 unchanged at 99.99 kHz. The first 30 us of the thd deck
-at tt took 65 s of CPU with four segments against 90 s with eight (scratch copies of the clean-clone run's
-deck, 4 processes busy), 27% less. The replica's stacks, which copy the cell's, were left at eight. This is
-not in the circuit yet: it moves the section Q and the filter gain, so every row would have to be re-run.
+| bench | runs | minutes a run | minutes in all | plan, a run |
+|---|---|---|---|---|
+| bands | 1 (tt) | 25.9 | 25.9 | 20 |
+| from_enable | 3 | 12.7 (tt), 17.4 (slow_cold), 13.8 (fast_hot) | 43.9 | 12 |
+| thd | 3 | 9.2 (tt), 7.5 (slow_cold), 8.2 (fast_hot) | 24.9 | 5 |
+| f0 | 13 | 2.8 (tt), 4.5 (slow_cold), 3.9 (fast_hot), 2.4 to 3.3 (10 samples) | 39.1 | 5 |
+| lock | 6 | 5.2 to 8.2 | 40.2 | 8 |
+| noise | 3 | 1.3 to 1.6 | 4.2 | |
+| bank | 3 | 2.0 to 2.2 | 6.4 | |
+| master_chop | 3 | 0.2 | 0.6 | |
+| all | 35 | | 185.2 | |
+
+Two parts of the budget are still missed. bands takes 25.9 minutes, 0.9 over the 25 allowed to a single
+run and 5.9 over its plan, and it sets the wall time whatever the number of cores. The whole circuit's
+runs (bands, from_enable and thd) take 94.7 CPU-minutes against the 71 that the plan gives them, while f0
+and lock take 79.3 against 113. Both come from the whole circuit's cost per simulated microsecond (1.3 to
+2.2 s with every core busy, about 131 time points a microsecond in the thd trial, each evaluating 575 PSP
+devices) times the lengths that the READY counts fix. The master's clock edges and the 10 ns step limit,
+which a trial without it still needed, set those points. Of the other levers tried (table above), none paid
+without moving a figure or stopping a run.
+
+`make typical`, the README's main job, runs the typical f0 and thd runs side by side. On a fresh clone of
+385df84 it took 9.2 minutes of wall time and 12.3 CPU-minutes, with the machine otherwise idle. The thd
+run alone sets it (9.2 minutes).

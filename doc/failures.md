@@ -99,5 +99,8 @@ before it was taken (`doc/cpu_time.md`), and the figures below are from single-b
 | With records that end once settled, f0 of the 20 kHz band at slow_cold read 3.52% high against 4.0% from a 150 us record (f0 runs). The other bands moved by at most 0.12%. | The 20 kHz tail at slow_cold still creeps slowly when it first passes the settled-record rule at 97 us. The rule bounds the drift over the last 20 periods, not the distance to the final value. | Kept, since both figures lie well inside the 8% row and the record is the rule's own. The slow creep is the tail headroom at slow_cold, which the corner work removes. |
 | Lock records that ended as soon as the record after the clock step passed the same rule read an overshoot of 1.3 to 1.9% of the step at tt, against 0.2 to 0.3% from a full record. | A tail still creeping by 0.1% passes the rule, and its final value then lies below the true one. | The step comes as soon as the record before it is settled, and every band runs a fixed 60 us after it. |
 | The first run-time clock step (a second pulse source whose delay was moved by `alter` at a stop, chosen by a switch flag) stopped the 100 kHz lock run with timestep too small at 67.62 us. | A pulse whose delay lay beyond the stop never set its breakpoints, so its edges were stepped over. | The clock and chop pulses themselves are altered to 1.05 MHz at a stop where both are low, starting at the next even microsecond. |
-| With chgtol 1e-13 in the whole-circuit benches, the clean-clone thd run at fast_hot logged "XSPICE time is behind vtime" and "time reversal in Icarus Shim VPI" at 48.50 us, so the run failed. A 50 us scratch copy of the deck repeats it at the same time. | Most likely a logic output that comes more than the co-simulation's output delay (d_cosim `delay`, 1 ns by default) after the last accepted point: d_cosim then cuts the step back to just after the output, and when that shorter step did not converge ngspice went back before the time the logic had already reached. The logic's outputs come about 1 ns of gate delay after each clock edge in the Icarus netlist. `irreversible=1` on the d_cosim model changed nothing: the same message came at the same time. | `delay=10n`, the step limit, on the d_cosim model of thd, bands and from_enable: an output never lies more than one step back, so no step is cut for it. The same 50 us copy then ran without the message. The logic's outputs now follow the clock edge by 11 ns instead of 2 ns in these benches (CHOP at the buffer's output, tt), inside the 500 ns phase. |
+| With chgtol 1e-13 in the whole-circuit benches, the thd run at fast_hot of the first clean-clone run in `doc/cpu_time.md` logged "XSPICE time is behind vtime" and "time reversal in Icarus Shim VPI" at 48.50 us, so the run failed. A 50 us scratch copy of the deck repeats it at the same time. | Most likely a logic output that comes more than the co-simulation's output delay (d_cosim `delay`, 1 ns by default) after the last accepted point: d_cosim then cuts the step back to just after the output, and when that shorter step did not converge ngspice went back before the time the logic had already reached. The logic's outputs come about 1 ns of gate delay after each clock edge in the Icarus netlist. `irreversible=1` on the d_cosim model changed nothing: the same message came at the same time. | `delay=10n`, the step limit, on the d_cosim model of thd, bands and from_enable: an output never lies more than one step back, so no step is cut for it. The same 50 us copy then ran without the message. The logic's outputs now follow the clock edge by 11 ns instead of 2 ns in these benches (CHOP at the buffer's output, tt), inside the 500 ns phase. |
+| With the master's benches on trapezoidal integration and chgtol 1e-13, f0 at fast_hot moved by -0.35, -0.37 and -0.40% (20, 50, 100 kHz) and the locked tails at fast_hot, 1.32 V by -0.41 to -0.62%, over the 0.2% that a cost lever may move them (second and third clean-clone runs). tt and slow_cold moved by at most 0.18%. | Gear at reltol 1e-3 was itself off at fast_hot. On 72 us of the 100 kHz band (scratch copies of the f0 deck, tail averaged over the last 20 periods) gear at reltol 1e-3 held 233.67 nA, gear at 1e-4 232.55, trapezoidal at 1e-4 232.82, trapezoidal at 1e-3 232.19 and trapezoidal with chgtol 1e-13 232.22. So the move comes from the integration method, not from chgtol, and it goes toward the tighter runs: 0.14% from gear at 1e-4, against 0.48% before. | Kept. |
 | With the master's benches on trapezoidal integration and chgtol 1e-13, the 50 kHz lock_overshoot at tt, 1.32 V read 0.86% against 0.18% with gear (single lock runs at tt). | The figure lies under the tail's own period-to-period ripple on that band (1.1%), so it reads the ripple at the point the post samples, not a loop overshoot. The final tails moved by 0.03 to 0.05%. | Kept: the row's limit is 20%. |
+| The worst f0 mismatch sample moved from 5.1, 5.6 and 5.0% (20, 50, 100 kHz, before the cost levers) to 7.6 to 7.7, 6.7 to 6.8 and 6.0% (the clean-clone runs after them), all under the 10% row. | Each sample's mismatch draws are taken in netlist order from a stream seeded by the sample number, so the new clock generator (116 devices in place of 126) and the six-segment stacks hand every sample a new set of draws. The worst sample (5) locks its master 8.6% high on 20 kHz (27.4 against 25.3 nA at tt, third clean-clone run), so the spread is the master's offsets, as before. | None needed. The ten samples are a new draw, not a worse circuit; the corner work takes the spread up again. |
+| from_enable at fast_hot read -46.3 to -46.6 dB against -47.8 dB before the 20 kHz READY moved from 512 to 464 cycles. tt and slow_cold moved by at most 0.4 dB. | At fast_hot the two-period THD at 20 kHz still wanders by 1 to 1.5 dB from one 20 us step of the window to the next after READY (-47.3, -46.0, -47.1 and -46.3 dB for windows ending at 517, 537, 557 and 577 us in the third clean-clone run of `doc/cpu_time.md`), so a window 48 us earlier reads a different point of that wander. The READY count came from tt and slow_cold only. | Kept, 6 dB inside the row. The wander is part of the corner work's settling. |
