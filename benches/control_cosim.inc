@@ -1,5 +1,9 @@
 * control logic core in Icarus, between the pins and the output stage
-* Each deck defines control_vlog, the d_cosim model of its own Icarus image.
+* Each deck defines control_vlog, the d_cosim model of its own Icarus image, with delay=10n.
+* The logic's outputs then come 10 ns (the step limit) after its events, not the default 1 ns, so no output
+* lies more than one step back and cuts an accepted step. With 1 ns and chgtol 1e-13, most likely a cut
+* step that did not converge took the thd run at fast_hot back before the logic's own time (a time
+* reversal in the Icarus shim). The delay must follow the step limit.
 
 * in_low equals in_high, so a slow edge never reads as X; an X on CLK gives Icarus two rising edges
 .model pin_in adc_bridge in_low={vdd/2} in_high={vdd/2}

@@ -9,10 +9,6 @@ from_enable: whole circuit from enable on the 20 kHz band, two periods of output
 .param band1_a=0 band1_b=0 band1_c=0 band0_a=0 band0_b=0 band0_c=0
 .include $ROOT/benches/top_sources.inc
 
-* The logic's outputs come 10 ns (the step limit) after its events, not the default 1 ns, so no output
-* lies more than one step back and cuts an accepted step. With 1 ns and chgtol 1e-13, most likely a cut
-* step that did not converge took the thd run at fast_hot back before the logic's own time (a time
-* reversal in the Icarus shim).
 .model control_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/control.vvp"] delay=10n
 .include $ROOT/benches/control_cosim.inc
 

@@ -7,9 +7,8 @@ lock: tuning master from run on each band, then a 5% step of the clock frequency
 
 * reltol 1e-3 moves the locked tail by 0.25% against 1e-4 (100 kHz band, tt) at half the CPU time.
 * Trapezoidal integration with xmu 0.3 and chgtol 1e-13 (default 1e-14) in place of gear: 0.78 of the CPU in
-* paired 30 us trials at tt, the tail within 0.07% there and at slow_cold, and f0 within 0.12% in a full f0
-* run at tt. No logic is co-simulated here, so the looser charge tolerance cannot meet the time reversal that
-* keeps it out of the whole-circuit benches.
+* paired 30 us trials at tt, f0 within 0.12% at tt and slow_cold, and 0.4% lower at fast_hot, where gear at
+* 1e-3 was the setting that was off against the reltol 1e-4 runs (doc/failures.md).
 * rshunt: 1 TOhm from every node, leakage level; with it the slow_cold operating point converges
 * (most likely it holds the stack nodes between off switches). The 10 ns step limit stays: without it a 30 us
 * run at slow_cold still stopped with timestep too small, 3.3 us in.
