@@ -203,7 +203,8 @@ a row that is still in ``signoff/pending``.
        master's benches, and a clock generator without slow ramps. The step limit stays, since a trial
        without it still stopped.
      - CPU and wall time of the clean-clone CI, per run, in ``doc/cpu_time.md``: 185 CPU-minutes and
-       26.4 minutes in the third run; bands still takes 25.9 minutes, 0.9 over the 25 allowed to one run
+       26.4 minutes in the third run; bands takes 24.4 to 25.9 minutes over three runs, about the 25
+       allowed to one run
    * - W3
      - tt, 100 kHz. The whole circuit's f0 reads about 1.4% under the held filter's AC at the same
        BIASP, cause not found.

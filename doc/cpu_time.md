@@ -126,7 +126,9 @@ the job less its set-up and tests (under a minute).
 | second | c30e455 | the same without chgtol | 33.9 min | 250.8 min | 250.7 min | SIGNOFF OPEN |
 | third | 385df84 | chgtol 1e-13 back in the whole-circuit benches with a 10 ns logic output delay; trapezoidal integration and chgtol 1e-13 in the master's benches | 26.4 min | 185.4 min | 185.2 min | SIGNOFF OPEN |
 
-The third run meets the budget of 200 CPU-minutes and 35 minutes. On 2 cores the same CPU would take about
+The third run meets the budget of 200 CPU-minutes and 35 minutes. Two later clean clones of the same
+benches (76f9975 and d64cbff, which change only documents and comments) took 25.9 and 24.8 minutes of wall
+time and 188.0 and 174.1 CPU-minutes, with the same figures, and bands took 25.3 and 24.4 minutes there. On 2 cores the same CPU would take about
 93 minutes, inside CI's two hours.
 Each bench in the third run, one process a corner, supply or sample:
 
@@ -142,8 +144,9 @@ Each bench in the third run, one process a corner, supply or sample:
 | master_chop | 3 | 0.2 | 0.6 | |
 | all | 35 | | 185.2 | |
 
-Two parts of the budget are still missed. bands takes 25.9 minutes, 0.9 over the 25 allowed to a single
-run and 5.9 over its plan, and it sets the wall time whatever the number of cores. The whole circuit's
+Two parts of the budget are still missed. bands takes 24.4 to 25.9 minutes over those three runs, at or
+over the 25 allowed to a single run and 4.4 to 5.9 over its plan, and it sets the wall time whatever the
+number of cores. The whole circuit's
 runs (bands, from_enable and thd) take 94.7 CPU-minutes against the 71 that the plan gives them, while f0
 and lock take 79.3 against 113. Both come from the whole circuit's cost per simulated microsecond (1.3 to
 2.2 s with every core busy, about 131 time points a microsecond in the thd trial, each evaluating 575 PSP
