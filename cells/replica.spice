@@ -56,11 +56,12 @@ xmo27 xmo2_6 mirror xmo2_7 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p 
 xmo28 xmo2_7 mirror vss vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * drain neutralisation
-* At each swap the input gates step by VREF - VCM, and the long input devices couple part of that
-* step into their drains. That charge lands on sense with the same sign at every swap, and the gate
+* At each swap the input gates step by VREF - VCM, and the input devices couple part of that step
+* into their drains through their gate-drain capacitance. That charge lands on sense with the same sign at every swap, and the gate
 * loop copies it into x. A MOS capacitor from each drain to the opposite input gate cancels it.
-* Its size is set at the 20 kHz bias, where the packet is smallest. The pair's own coupling grows with
-* its channel charge, so 0.5 to 1.8% of the packet is left on 100 kHz.
+* Its size (0.47/5.5 um against the 1.5/2 um pair) is set at the 20 kHz bias, where the packet is
+* smallest. The pair's own coupling grows with its channel charge, so 0.5 to 1.8% of the packet is left
+* on 100 kHz.
 xneut_a drain_a gate_b drain_a drain_a sg13_lv_pmos w=0.47u l=5.5u as=0.16p ad=0.16p ps=1.62u pd=1.62u
 xneut_b drain_b gate_a drain_b drain_b sg13_lv_pmos w=0.47u l=5.5u as=0.16p ad=0.16p ps=1.62u pd=1.62u
 
