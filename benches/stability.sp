@@ -73,13 +73,15 @@ vtail_load tail_load 0 0.9
 .control
 set num_threads=1
 
-* Newton does not find the locked point, so every operating point comes from a transient of its own.
-* 400 us from zero leaves BIASP as 800 us does, to 1 uV at slow_cold; 200 us left
-* the 100 kHz band there unlocked.
-* Its branch currents are those of the transient's last step, so the figures are node voltages only.
-* Steps of at most 0.1 us. At tt the 100 kHz band stopped with timestep too small at the replica's input
-* chopper with 0.25 and 1 us, and at 0.5 us with trapezoidal integration, reltol 1e-3 or KLU; 0.1 us ran every
-* band at every corner.
+* Newton does not find the locked point from zero, so each band locks in a transient operating point.
+* 400 us from zero leaves BIASP as 800 us does, to 1 uV at slow_cold; 200 us left the 100 kHz band there
+* unlocked. Steps of at most 0.1 us: at tt the 100 kHz band stopped with timestep too small at the replica's
+* input chopper with 0.25 and 1 us, and at 0.5 us with trapezoidal integration, reltol 1e-3 or KLU; 0.1 us
+* ran every band at every corner.
+* Each AC sweep would run that transient again, so the circuit is loaded once more with the locked node
+* voltages as nodesets, and Newton alone takes it from there for the operating point and the four sweeps.
+* Gmin and source stepping are off then, so a Newton that fails stops the run. signoff names the deck
+* run.sp in the run folder.
 
 * unit capacitance at 1 MHz
 optran 0 0 0 10n 1u 0
@@ -90,29 +92,46 @@ let cu_ff = cu * 1e15
 echo "cu_ff = $&cu_ff"
 set unit_cap = $&cu
 destroy all
+shell sh $ROOT/benches/nodeset_deck.sh run.sp stability_plain
 
 foreach band 20k 50k 100k
   if $band eq 20k
     set units = 2
-    alter vsel_mid dc = 0
-    alter vsel_mid_n dc = $&@vdd[dc]
-    alter vsel_hi_n dc = $&@vdd[dc]
+    set mid = 0
+    set hi = 0
   end
   if $band eq 50k
     set units = 5
-    alter vsel_mid dc = $&@vdd[dc]
-    alter vsel_mid_n dc = 0
-    alter vsel_hi_n dc = $&@vdd[dc]
+    set mid = 1
+    set hi = 0
   end
   if $band eq 100k
     set units = 10
-    alter vsel_mid dc = $&@vdd[dc]
-    alter vsel_mid_n dc = 0
-    alter vsel_hi_n dc = 0
+    set mid = 1
+    set hi = 1
   end
-  let feed = 1e6 * $units * $unit_cap * (@vvref[dc] - @vvcm[dc])
-  alter ibank dc = $&feed
-  optran 0 0 0 0.1u 400u 0
+
+  * transient lock on the plain circuit, then the circuit with its nodesets
+  foreach circuit plain locked
+    source stability_$circuit
+    let mid_level = $mid * @vdd[dc]
+    let mid_n_level = (1 - $mid) * @vdd[dc]
+    let hi_n_level = (1 - $hi) * @vdd[dc]
+    let feed = 1e6 * $units * $unit_cap * (@vvref[dc] - @vvcm[dc])
+    alter vsel_mid dc = $&mid_level
+    alter vsel_mid_n dc = $&mid_n_level
+    alter vsel_hi_n dc = $&hi_n_level
+    alter ibank dc = $&feed
+    strcmp other $circuit plain
+    if $other eq 0
+      optran 0 0 0 0.1u 400u 0
+      op
+      wrnodev locked_$band
+      shell sh $ROOT/benches/nodeset_deck.sh run.sp stability_locked locked_$band
+      destroy all
+    end
+  end
+  optran 1 0 0 0 1u 0
   op
   let x_err_uv = 1e6 * (v(x) - v(vcm))
   let biasp_v = v(biasp)
