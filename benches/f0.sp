@@ -15,116 +15,45 @@ f0: tuning master locked on each band from run, then the band-pass of the filter
 .option reltol=1e-3 xmu=0.3 rshunt=1e12 chgtol=1e-13
 .control
 set num_threads=1
-save v(biasp) i(vtail_probe) v(xmaster.xreplica.tail1) v(xmaster.xreplica.tail2)
+set benches = $ROOT/benches
 
-* tail checkpoints every 5 us from 50 to 145 us after run, on whole clock periods
-* reset clears them and the save list, so each band sets both again.
-* Each band runs until its tail has moved less than 0.15% between the two halves of the last 20 clock
-* periods, or to 150 us, and the held bias is the mean of those 20 periods. The post holds the same record
-* to 0.2%, so it never finds unsettled a band that the deck took as settled. A failed meas keeps its old
-* value, so each check starts from values that read as moving.
-
-* 20 kHz band
-let check = 52.05u
-repeat 20
-  stop when time = $&check
-  let check = check + 5u
-end
-tran 10n 150u 0 10n
-repeat 21
-  let now = vecmax(time)
-  if now gt 149.9u
-    break
+* Each band runs from run until the settled-record rule holds (benches/settled.ctl), checked every 2 us on
+* whole clock periods from 50 us after run, or to 150 us after run. The held bias is the mean of the last
+* 20 periods. Sourcing the rule clears every stop, so each check sets the next one, and reset clears the
+* stops and the save list, so each band sets both again.
+foreach band 20k 50k 100k
+  if $band eq 50k
+    alterparam mid_start = 1
+    reset
   end
-  let tail_first = 0
-  let tail_second = 1
-  let from_first = now - 20u
-  let from_second = now - 10u
-  meas tran tail_first avg i(vtail_probe) from=from_first to=from_second
-  meas tran tail_second avg i(vtail_probe) from=from_second to=now
-  if abs(tail_second - tail_first) lt 0.75e-3 * abs(tail_second + tail_first)
-    break
+  if $band eq 100k
+    alterparam hi_start = 1
+    reset
   end
-  resume
-end
-let t_end = vecmax(time)
-let t_hold = t_end - 20u
-meas tran biasp_20k avg v(biasp) from=t_hold to=t_end
-meas tran replica_tail1_20k avg v(xmaster.xreplica.tail1) from=t_hold to=t_end
-meas tran replica_tail2_20k avg v(xmaster.xreplica.tail2) from=t_hold to=t_end
-let t_end_us = t_end * 1e6
-echo "t_end_20k_us = $&t_end_us"
-wrdata f0_tail_20k.dat i(vtail_probe)
-
-* 50 kHz band
-alterparam mid_start = 1
-reset
-save v(biasp) i(vtail_probe) v(xmaster.xreplica.tail1) v(xmaster.xreplica.tail2)
-let check = 52.05u
-repeat 20
-  stop when time = $&check
-  let check = check + 5u
-end
-tran 10n 150u 0 10n
-repeat 21
-  let now = vecmax(time)
-  if now gt 149.9u
-    break
+  save v(biasp) i(vtail_probe) v(xmaster.xreplica.tail1) v(xmaster.xreplica.tail2)
+  stop when time = 52.05u
+  tran 10n 152.1u 0 10n
+  let half = 10u
+  let lag = 30u
+  repeat 51
+    let now = vecmax(time)
+    source $benches/settled.ctl
+    if settled | (now gt 151.9u)
+      break
+    end
+    let check = now + 2u
+    stop when time = $&check
+    resume
   end
-  let tail_first = 0
-  let tail_second = 1
-  let from_first = now - 20u
-  let from_second = now - 10u
-  meas tran tail_first avg i(vtail_probe) from=from_first to=from_second
-  meas tran tail_second avg i(vtail_probe) from=from_second to=now
-  if abs(tail_second - tail_first) lt 0.75e-3 * abs(tail_second + tail_first)
-    break
-  end
-  resume
+  let t_end = vecmax(time)
+  let t_hold = t_end - 20u
+  meas tran biasp_$band avg v(biasp) from=t_hold to=t_end
+  meas tran replica_tail1_$band avg v(xmaster.xreplica.tail1) from=t_hold to=t_end
+  meas tran replica_tail2_$band avg v(xmaster.xreplica.tail2) from=t_hold to=t_end
+  let t_end_us = t_end * 1e6
+  echo "t_end_{$band}_us = $&t_end_us"
+  wrdata f0_tail_{$band}.dat i(vtail_probe)
 end
-let t_end = vecmax(time)
-let t_hold = t_end - 20u
-meas tran biasp_50k avg v(biasp) from=t_hold to=t_end
-meas tran replica_tail1_50k avg v(xmaster.xreplica.tail1) from=t_hold to=t_end
-meas tran replica_tail2_50k avg v(xmaster.xreplica.tail2) from=t_hold to=t_end
-let t_end_us = t_end * 1e6
-echo "t_end_50k_us = $&t_end_us"
-wrdata f0_tail_50k.dat i(vtail_probe)
-
-* 100 kHz band
-alterparam hi_start = 1
-reset
-save v(biasp) i(vtail_probe) v(xmaster.xreplica.tail1) v(xmaster.xreplica.tail2)
-let check = 52.05u
-repeat 20
-  stop when time = $&check
-  let check = check + 5u
-end
-tran 10n 150u 0 10n
-repeat 21
-  let now = vecmax(time)
-  if now gt 149.9u
-    break
-  end
-  let tail_first = 0
-  let tail_second = 1
-  let from_first = now - 20u
-  let from_second = now - 10u
-  meas tran tail_first avg i(vtail_probe) from=from_first to=from_second
-  meas tran tail_second avg i(vtail_probe) from=from_second to=now
-  if abs(tail_second - tail_first) lt 0.75e-3 * abs(tail_second + tail_first)
-    break
-  end
-  resume
-end
-let t_end = vecmax(time)
-let t_hold = t_end - 20u
-meas tran biasp_100k avg v(biasp) from=t_hold to=t_end
-meas tran replica_tail1_100k avg v(xmaster.xreplica.tail1) from=t_hold to=t_end
-meas tran replica_tail2_100k avg v(xmaster.xreplica.tail2) from=t_hold to=t_end
-let t_end_us = t_end * 1e6
-echo "t_end_100k_us = $&t_end_us"
-wrdata f0_tail_100k.dat i(vtail_probe)
 
 * the held filter saves every node
 delete all

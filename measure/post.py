@@ -2,6 +2,8 @@
 
 Run from the project's root after a deck, as `python3 -m measure.post BENCH [options]`. Each figure is
 printed as `name = value`. Any input that cannot be read ends the script with an error, so the run fails.
+A band whose record has not settled prints none of its figures and the others still print theirs, with a
+normal exit, since signoff drops every figure of a run whose post fails.
 """
 
 import argparse
@@ -18,7 +20,8 @@ from .loop import phase_margin
 from .phase import ac_phase, f0_gap_pct, lead_deg
 from .power import core_current_ua
 from .response import error_pct, peak
-from .settling import excursion_pct, overshoot_pct, period_means, ripple_pct, settle_time, settled_final, worst
+from .settling import (Unsettled, excursion_pct, overshoot_pct, period_means, ripple_pct, settle_time, settled_final,
+                       worst)
 from .spectrum import harmonics, thd_db
 
 BANDS = {"20k": 20e3, "50k": 50e3, "100k": 100e3}
@@ -113,27 +116,63 @@ def bands(arguments):
     say("thd_worst_db", worst(figures)[1])
 
 
+def periods_apart(gap, period):
+    """Whole periods that span at least `gap`."""
+    return int(np.ceil(gap / period - 1e-9))
+
+
+def no_figure(bench, band, error):
+    print(f"measure.post {bench}: {band} gives no figure: {error}", file=sys.stderr)
+
+
 def f0(arguments):
     # The filter was held at the mean of each band's last periods, so a band whose record still
-    # moves there gives no figure.
+    # moves there gives no figure. The other bands still print theirs, and the post ends normally
+    # so that signoff keeps them; the missing band's row then has no figure and fails.
+    settled = []
     for band in BANDS:
         time, (current,) = read_wrdata(run_folder() / f"f0_tail_{band}.dat", 1)
         _, means = period_means(time, current, arguments.period, arguments.t_run, time[-1])
-        say(f"iu_{band}_na", settled_final(means, arguments.settled_periods) * 1e9)
-    for band, nominal in BANDS.items():
-        path = run_folder() / f"f0_{band}.dat"
-        frequency, (magnitude,) = read_wrdata(path, 1)
+        try:
+            final = settled_final(means, arguments.settled_periods,
+                                  gap=periods_apart(arguments.settled_gap, arguments.period))
+        except Unsettled as error:
+            no_figure("f0", band, error)
+            continue
+        say(f"iu_{band}_na", final * 1e9)
+        settled.append(band)
+    for band in settled:
+        frequency, (magnitude,) = read_wrdata(run_folder() / f"f0_{band}.dat", 1)
         centre, gain = peak(frequency, magnitude)
         say(f"f0_{band}_khz", centre / 1e3)
-        say(f"err_{band}_pct", error_pct(centre, nominal))
+        say(f"err_{band}_pct", error_pct(centre, BANDS[band]))
         if band == "100k":
             say("gain_100k_db", gain)
 
 
-def lock(arguments):
-    settles, excursions, overshoots, ripples, errors = {}, {}, {}, {}, {}
+def lock_band(arguments, time, current, t_step):
+    """Settling from run, excursion, overshoot after the clock step and ripple of one band."""
     period = arguments.period
-    records = {}
+    centres, means = period_means(time, current, period, arguments.t_run, t_step)
+    locked = settled_final(means, arguments.settled_periods, gap=periods_apart(arguments.settled_gap, period))
+    # The clock runs CLOCK_STEP times faster after the step, so its periods are shorter.
+    after_period = period / CLOCK_STEP
+    _, after_means = period_means(time, current, after_period, t_step, time[-1])
+    final = settled_final(after_means, arguments.settled_periods,
+                          gap=periods_apart(arguments.settled_gap, after_period))
+    return {
+        "settle": (settle_time(centres, means, 0.01, final=locked) - arguments.t_run) * 1e6,
+        # from the end of the first preset cycle, so the start from zero before the preset acts is left out
+        "excursion": excursion_pct(centres, means, locked, arguments.t_run + period),
+        "overshoot": overshoot_pct(after_means, locked, final),
+        "ripple": ripple_pct(time, current, t_step - 10 * period, t_step),
+        "iu": locked * 1e9,
+    }
+
+
+def lock(arguments):
+    period = arguments.period
+    records, errors = {}, {}
     # X first, on every band, so that it is printed even where a record has not settled
     for band in BANDS:
         time, (current, x_error, phase) = read_wrdata(run_folder() / f"lock_{band}.dat", 3)
@@ -156,26 +195,29 @@ def lock(arguments):
         errors[band] = float(np.max(np.abs(np.interp(time[falling] - 10e-9, time, x_error)))) * 1e3
         say(f"x_err_{band}_mv", errors[band])
     say("x_err_mv", worst(errors)[1])
-    for band, (time, current, t_step) in records.items():
-        centres, means = period_means(time, current, period, arguments.t_run, t_step)
-        locked = settled_final(means, arguments.settled_periods)
-        settles[band] = (settle_time(centres, means, 0.01, final=locked) - arguments.t_run) * 1e6
-        # from the end of the first preset cycle, so the start from zero before the preset acts is left out
-        excursions[band] = excursion_pct(centres, means, locked, arguments.t_run + period)
-        _, after_means = period_means(time, current, period, t_step, time[-1])
-        final = settled_final(after_means, arguments.settled_periods)
-        overshoots[band] = overshoot_pct(after_means, locked, final)
-        ripples[band] = ripple_pct(time, current, t_step - 10 * period, t_step)
-        say(f"settle_{band}_us", settles[band])
-        say(f"excursion_{band}_pct", excursions[band])
-        say(f"overshoot_{band}_pct", overshoots[band])
-        say(f"ripple_{band}_pct", ripples[band])
-        say(f"iu_{band}_na", locked * 1e9)
-    say("settle_us", worst(settles)[1])
-    band = worst({name: abs(value) for name, value in excursions.items()})[0]
-    say("excursion_pct", excursions[band])
-    say("overshoot_pct", worst(overshoots)[1])
-    say("ripple_pct", worst(ripples)[1])
+
+    # A band whose record did not settle, before the step or after it, prints none of these. The
+    # others still do, and the post ends normally so that signoff keeps them; the worst-band
+    # figures are then missing, so the rows that read them fail.
+    figures = {}
+    for band, record in records.items():
+        try:
+            figures[band] = lock_band(arguments, *record)
+        except Unsettled as error:
+            no_figure("lock", band, error)
+            continue
+        for name in ("settle", "excursion", "overshoot", "ripple"):
+            unit = "us" if name == "settle" else "pct"
+            say(f"{name}_{band}_{unit}", figures[band][name])
+        say(f"iu_{band}_na", figures[band]["iu"])
+    if len(figures) < len(records):
+        print("measure.post lock: no worst-band figure, since a band has none", file=sys.stderr)
+        return
+    say("settle_us", worst({band: value["settle"] for band, value in figures.items()})[1])
+    band = worst({band: abs(value["excursion"]) for band, value in figures.items()})[0]
+    say("excursion_pct", figures[band]["excursion"])
+    say("overshoot_pct", worst({band: value["overshoot"] for band, value in figures.items()})[1])
+    say("ripple_pct", worst({band: value["ripple"] for band, value in figures.items()})[1])
 
 
 def stability(arguments):
@@ -214,11 +256,15 @@ def main(argv=None):
     command.add_argument("--t-run", type=float, required=True, help="time at which run rises")
     command.add_argument("--period", type=float, default=1e-6)
     command.add_argument("--settled-periods", type=int, default=20)
+    command.add_argument("--settled-gap", type=float, default=30e-6,
+                         help="least time between the ends of the two settling windows")
     command = commands.add_parser("lock")
     command.add_argument("--t-run", type=float, required=True, help="time at which run rises")
     command.add_argument("--period", type=float, default=1e-6)
     command.add_argument("--half", type=float, default=0.6, help="phi2 threshold, V")
     command.add_argument("--settled-periods", type=int, default=20)
+    command.add_argument("--settled-gap", type=float, default=30e-6,
+                         help="least time between the ends of the two settling windows")
     command = commands.add_parser("stability")
     command.add_argument("--x-window-uv", type=float, default=250)
     arguments = parser.parse_args(argv)

@@ -22,26 +22,46 @@ def period_means(time, value, period, t_start, t_end):
     return 0.5 * (edges[1:] + edges[:-1]), np.diff(at_edges) / period
 
 
-def settled_final(means, periods=20, tolerance=0.002):
-    """Mean of the last `periods` means, provided the record moved less than `tolerance` of it.
+class Unsettled(MeasureError):
+    """A record that the settled-record rule does not accept, so it has no final value."""
 
-    The move is the difference between the means of the two halves of that window. The chopped
-    replica makes alternate periods differ, and an even half-window cancels that alternation, which
-    is ripple and not movement. A record that is still moving has no final value.
+
+def window_final(window, tolerance):
+    """Mean of a window of means, provided its two halves differ by less than `tolerance` of it."""
+    final = float(np.mean(window))
+    if final == 0 or not np.isfinite(final):
+        raise MeasureError("final value is zero or not finite")
+    half = len(window) // 2
+    moved = abs(np.mean(window[half:]) - np.mean(window[:half])) / abs(final)
+    return final, moved < tolerance, moved
+
+
+def settled_final(means, periods=20, tolerance=0.002, gap=30):
+    """Mean of the last `periods` means, provided the record has settled.
+
+    Two windows of `periods` means are judged: the last one and the one that ends `gap` means
+    earlier. Each must move less than `tolerance` of its mean between its two halves, and their
+    means must agree within `tolerance`. One window alone passes a ringing record at a peak, where
+    its two halves have equal means. The chopped replica makes alternate periods differ, and an even
+    half-window cancels that alternation, which is ripple and not movement.
     """
     means = np.asarray(means, dtype=float)
     if periods < 2 or periods % 2:
         raise MeasureError("the settling window must be an even number of periods")
-    if len(means) < periods:
-        raise MeasureError(f"record shorter than {periods} periods")
-    last = means[-periods:]
-    final = float(np.mean(last))
-    if final == 0 or not np.isfinite(final):
-        raise MeasureError("final value is zero or not finite")
-    half = periods // 2
-    moved = abs(np.mean(last[half:]) - np.mean(last[:half])) / abs(final)
-    if moved >= tolerance:
-        raise MeasureError(f"not settled: moved {moved * 100:.3g}% over the last {periods} periods")
+    if gap < 1:
+        raise MeasureError("the two settling windows must be at least a period apart")
+    if len(means) < periods + gap:
+        raise MeasureError(f"record shorter than {periods + gap} periods")
+    final, flat, moved = window_final(means[-periods:], tolerance)
+    if not flat:
+        raise Unsettled(f"not settled: moved {moved * 100:.3g}% over the last {periods} periods")
+    earlier, flat, moved = window_final(means[-periods - gap:-gap], tolerance)
+    if not flat:
+        raise Unsettled(f"not settled: moved {moved * 100:.3g}% over the {periods} periods "
+                        f"ending {gap} periods before the end")
+    drift = abs(final - earlier) / abs(final)
+    if drift >= tolerance:
+        raise Unsettled(f"not settled: the final value moved {drift * 100:.3g}% in the last {gap} periods")
     return final
 
 

@@ -7,9 +7,10 @@ import pytest
 from measure.data import MeasureError, read_wrdata
 from measure.loop import loop_gain, phase_margin
 from measure.response import error_pct, peak
-from measure.settling import (excursion_pct, overshoot_pct, peak_pct, period_means, ripple_pct, settle_time,
-                              settled_final, worst)
+from measure.settling import (Unsettled, excursion_pct, overshoot_pct, peak_pct, period_means, ripple_pct,
+                              settle_time, settled_final, worst)
 from measure.spectrum import harmonics, thd_db
+from records import stepped_means, true_overshoot_pct
 
 CASES = Path(__file__).parent / "cases"
 
@@ -122,7 +123,7 @@ def test_unsettled_record_fails():
 
 
 def test_settled_final_is_the_mean_of_the_last_periods():
-    means = np.concatenate((np.linspace(1.0, 2.0, 30), np.full(20, 2.0)))
+    means = np.concatenate((np.linspace(1.0, 2.0, 30), np.full(60, 2.0)))
     means[-20:] += np.tile([1e-3, -1e-3], 10)
     assert settled_final(means) == pytest.approx(2.0, rel=1e-9)
     assert settled_final(0.5 * means) == pytest.approx(1.0, rel=1e-9)
@@ -130,30 +131,103 @@ def test_settled_final_is_the_mean_of_the_last_periods():
 
 def test_moving_record_fails():
     # 0.31% between the halves of the last 20 periods, rising or falling, is still moving.
-    rising = 1.0 + np.linspace(0, 0.012, 40)
-    with pytest.raises(MeasureError):
+    rising = 1.0 + np.linspace(0, 0.0186, 60)
+    with pytest.raises(Unsettled):
         settled_final(rising)
-    with pytest.raises(MeasureError):
+    with pytest.raises(Unsettled):
         settled_final(rising[::-1])
-    # 0.1% between the halves passes
-    assert settled_final(1.0 + np.linspace(0, 0.0039, 40)) == pytest.approx(1.0029, rel=1e-4)
+    # 0.1% between the halves of each window, but 0.3% between the windows
+    with pytest.raises(Unsettled, match="final value moved"):
+        settled_final(1.0 + np.linspace(0, 0.0059, 60))
+    assert settled_final(1.0 + np.linspace(0, 0.0059, 60), gap=10) == pytest.approx(1.00495, rel=1e-6)
+
+
+def test_windows_that_disagree_are_not_settled():
+    # each window flat, 30 periods apart, 0.3% or 0.1% apart from each other, in either direction
+    for level in (1.003, 1 / 1.003):
+        with pytest.raises(Unsettled, match="final value moved"):
+            settled_final(np.concatenate((np.ones(40), np.full(30, level))))
+    assert settled_final(np.concatenate((np.ones(40), np.full(30, 1.001)))) == pytest.approx(1.001)
+    # a window 30 periods before the end that moves across a level equal to the final one
+    for slope in (1, -1):
+        means = np.ones(70)
+        means[20:40] = 1 + slope * np.linspace(-0.003, 0.003, 20)
+        with pytest.raises(Unsettled, match="ending 30 periods"):
+            settled_final(means)
+        means[20:40] = 1 + slope * np.linspace(-0.001, 0.001, 20)
+        assert settled_final(means) == 1.0
 
 
 def test_chop_alternation_is_not_movement():
     # alternate periods 1% apart, as the chopped replica gives, with no drift
-    means = 1.0 + 0.005 * np.tile([1, -1], 20)
+    means = 1.0 + 0.005 * np.tile([1, -1], 30)
     assert settled_final(means) == pytest.approx(1.0, rel=1e-9)
     with pytest.raises(MeasureError):
         settled_final(means, periods=19)
 
 
 def test_short_or_empty_record_fails():
+    with pytest.raises(MeasureError, match="shorter than 50"):
+        settled_final(np.ones(49))
+    assert settled_final(np.ones(50)) == 1.0
     with pytest.raises(MeasureError):
-        settled_final(np.ones(19))
+        settled_final(np.ones(50), gap=0)
     with pytest.raises(MeasureError):
-        settled_final(np.zeros(25))
+        settled_final(np.zeros(55))
     with pytest.raises(MeasureError):
-        settled_final(np.full(25, np.nan))
+        settled_final(np.full(55, np.nan))
+
+
+def first_check(means, period, rule, start=49.8e-6, end=400e-6):
+    """End of the record at the first check, every 2 us as in the decks, where `rule` accepts it."""
+    for check in np.arange(start, end, 2e-6):
+        count = int(np.floor(check / period + 1e-9))
+        if count > len(means):
+            break
+        try:
+            rule(means[:count])
+        except Unsettled:
+            continue
+        return check, count
+    return None, None
+
+
+def test_ringing_loop_is_not_settled_at_its_first_peak():
+    # zeta 0.35 and a 10 kHz crossing overshoot by 31%, peaking 47 us after the step
+    period = 1e-6 / 1.05
+    _, means = stepped_means(0.35)
+    before = 200e-9 * 1.005
+
+    def last_window_only(record):
+        last = record[-20:]
+        moved = abs(np.mean(last[10:]) - np.mean(last[:10])) / np.mean(last)
+        if moved >= 0.002:
+            raise Unsettled("moving")
+
+    check, count = first_check(means, period, last_window_only, start=19.8e-6)
+    assert 40e-6 < check < 70e-6
+    assert overshoot_pct(means[:count], before, np.mean(means[count - 20:count])) < 5
+    with pytest.raises(Unsettled):
+        settled_final(means[:count], gap=32)
+    # within the lock bench's 150 us cap after the step, no check accepts the record
+    assert first_check(means, period, lambda record: settled_final(record, gap=32), end=150e-6)[0] is None
+    # the whole record settles, and reads the overshoot whichever way the step goes
+    final = settled_final(means, gap=32)
+    assert final == pytest.approx(200e-9 * 1.055, rel=1e-3)
+    assert overshoot_pct(means, before, final) == pytest.approx(true_overshoot_pct(0.35), abs=1)
+    _, falling = stepped_means(0.35, step=-0.05)
+    assert overshoot_pct(falling, before, settled_final(falling, gap=32)) == \
+        pytest.approx(true_overshoot_pct(0.35), abs=1)
+
+
+def test_damped_loop_settles():
+    period = 1e-6 / 1.05
+    _, means = stepped_means(0.8)
+    check, count = first_check(means, period, lambda record: settled_final(record, gap=32))
+    assert 60e-6 < check < 100e-6
+    final = settled_final(means[:count], gap=32)
+    assert final == pytest.approx(200e-9 * 1.055, rel=1.5e-3)
+    assert overshoot_pct(means[:count], 200e-9 * 1.005, final) == pytest.approx(true_overshoot_pct(0.8), abs=1)
 
 
 def test_peak_in_both_signs():

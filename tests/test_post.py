@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from measure import post
+from records import loop_step, true_overshoot_pct
 
 
 def write_columns(path, time, *vectors):
@@ -81,7 +82,7 @@ def test_f0_figures(run_folder, capsys):
         response = abs((omega / 2) * s / (s * s + (omega / 2) * s + omega * omega)) ** 3
         write_columns(run_folder / f"f0_{band}.dat", frequency, response)
     # each band's tail settles from half its final value in a few us
-    time = np.linspace(0, 60e-6, 30001)
+    time = np.linspace(0, 100e-6, 50001)
     for band, final in (("20k", 20e-9), ("50k", 60e-9), ("100k", 200e-9)):
         write_columns(run_folder / f"f0_tail_{band}.dat", time, final * (1 - 0.5 * np.exp(-time / 3e-6)))
     assert post.main(["f0", "--t-run", "2e-6"]) == 0
@@ -97,7 +98,7 @@ def test_f0_figures(run_folder, capsys):
 
 def test_lock_figures(run_folder, capsys):
     # bias settles as exp(-t/tau) from run, steps up 5% at 100 us; phi2 is a 1 MHz square wave
-    time = np.linspace(0, 150e-6, 150001)
+    time = np.linspace(0, 200e-6, 200001)
     tau = 6e-6
     settled = 200e-9 * (1 - 0.5 * np.exp(-np.clip(time - 2e-6, 0, None) / tau))
     stepped = np.where(time < 100e-6, settled, settled * (1 + 0.05 * (1 - np.exp(-(time - 100e-6) / tau))))
@@ -122,27 +123,138 @@ def test_lock_figures(run_folder, capsys):
     assert result["excursion_pct"] == pytest.approx(second, abs=0.5)
 
 
-def test_f0_of_moving_tail_fails(run_folder, capsys):
+def test_f0_band_still_moving_gives_no_figure(run_folder, capsys):
     frequency = np.logspace(3, 6, 101)
     for band in ("20k", "50k", "100k"):
         write_columns(run_folder / f"f0_{band}.dat", frequency, frequency / (1 + (frequency / 5e4) ** 2))
-    # a 20 us tail is still moving 40 us after run; the settled bands do not hide it
-    time = np.linspace(0, 60e-6, 6001)
-    for band, tau in (("20k", 3e-6), ("50k", 20e-6), ("100k", 3e-6)):
+    # a 30 us tail is still moving 100 us after run; the settled bands still print
+    time = np.linspace(0, 100e-6, 10001)
+    for band, tau in (("20k", 3e-6), ("50k", 30e-6), ("100k", 3e-6)):
         write_columns(run_folder / f"f0_tail_{band}.dat", time, 100e-9 * (1 - 0.5 * np.exp(-time / tau)))
+    assert post.main(["f0", "--t-run", "2e-6"]) == 0
+    captured = capsys.readouterr()
+    result = figures(captured.out)
+    assert "50k gives no figure: not settled" in captured.err
+    assert not any("50k" in name for name in result)
+    assert result["err_20k_pct"] == pytest.approx(150, abs=1)
+    assert result["iu_100k_na"] == pytest.approx(100, rel=1e-3)
+    assert "gain_100k_db" in result
+
+
+def test_f0_missing_or_garbled_tail_fails(run_folder, capsys):
+    frequency = np.logspace(3, 6, 101)
+    time = np.linspace(0, 100e-6, 10001)
+    for band in ("20k", "50k", "100k"):
+        write_columns(run_folder / f"f0_{band}.dat", frequency, frequency / (1 + (frequency / 5e4) ** 2))
+        write_columns(run_folder / f"f0_tail_{band}.dat", time, np.full_like(time, 100e-9))
+    assert post.main(["f0", "--t-run", "2e-6"]) == 0
+    capsys.readouterr()
+    (run_folder / "f0_tail_50k.dat").unlink()
     assert post.main(["f0", "--t-run", "2e-6"]) == 1
-    assert "not settled" in capsys.readouterr().err
+    assert "no such file" in capsys.readouterr().err
+    (run_folder / "f0_tail_50k.dat").write_text("0 1e-7\n1e-6 1e-7 2e-6\n")
+    assert post.main(["f0", "--t-run", "2e-6"]) == 1
+    (run_folder / "f0_tail_50k.dat").write_text("")
+    assert post.main(["f0", "--t-run", "2e-6"]) == 1
 
 
-def test_lock_of_moving_tail_fails(run_folder, capsys):
-    # a 20 us tail has not settled 98 us after run: the record gives no figure
+def test_lock_of_moving_tail_gives_no_figure(run_folder, capsys):
+    # a 20 us tail has not settled 98 us after run: the record gives no figure, but X is still read
     time = np.linspace(0, 150e-6, 15001)
     current = 200e-9 * (1 - 0.5 * np.exp(-time / 20e-6))
     for band in ("20k", "50k", "100k"):
         write_columns(run_folder / f"lock_{band}.dat", time, current, np.zeros_like(time), clock_phase(time, 100e-6))
     write_steps(run_folder, 100)
+    assert post.main(["lock", "--t-run", "2e-6"]) == 0
+    captured = capsys.readouterr()
+    assert set(figures(captured.out)) == {"x_err_20k_mv", "x_err_50k_mv", "x_err_100k_mv", "x_err_mv"}
+    assert captured.err.count("not settled") == 3
+    assert "no worst-band figure" in captured.err
+
+
+def write_lock(folder, band, t_step, t_end, tau=6e-6, zeta=0.8, crossing=20e3, ripple=0.01):
+    """A band's record: from half its final tail with time constant tau after run (2 us), then a 5% clock
+    step at t_step with a second-order response; clock ripple in phase with phi2."""
+    time = np.linspace(0, t_end, int(round(t_end * 50e6)) + 1)
+    phase = clock_phase(time, t_step)
+    settled = 200e-9 * (1 - 0.5 * np.exp(-np.clip(time - 2e-6, 0, None) / tau))
+    current = settled * (1 + ripple * phase / 1.2 + 0.05 * loop_step(time - t_step, zeta, crossing))
+    write_columns(folder / f"lock_{band}.dat", time, current, np.zeros_like(time), phase)
+
+
+def test_lock_worst_in_both_orders(run_folder, capsys):
+    slow = {"tau": 10e-6, "zeta": 0.8, "ripple": 0.02}
+    ringing = {"tau": 6e-6, "zeta": 0.6, "ripple": 0.01}
+    fast = {"tau": 3e-6, "zeta": 0.7, "ripple": 0.005}
+    write_steps(run_folder, 150)
+    results = []
+    for first, second in ((slow, ringing), (ringing, slow)):
+        for band, shape in (("20k", first), ("50k", second), ("100k", fast)):
+            write_lock(run_folder, band, 150e-6, 350e-6, **shape)
+        assert post.main(["lock", "--t-run", "2e-6"]) == 0
+        results.append(figures(capsys.readouterr().out))
+    forward, backward = results
+    for name in ("settle", "excursion", "overshoot", "ripple"):
+        unit = "us" if name == "settle" else "pct"
+        assert forward[f"{name}_20k_{unit}"] == pytest.approx(backward[f"{name}_50k_{unit}"], rel=1e-6)
+        assert forward[f"{name}_{unit}"] == backward[f"{name}_{unit}"]
+    # the slow band settles last and dips furthest, the ringing band overshoots most
+    assert forward["settle_us"] == pytest.approx(10 * math.log(50), abs=1.5)
+    assert forward["settle_us"] == forward["settle_20k_us"]
+    assert forward["excursion_pct"] == forward["excursion_20k_pct"] < forward["excursion_100k_pct"] < 0
+    assert forward["overshoot_pct"] == pytest.approx(true_overshoot_pct(0.6), abs=1.5)
+    assert forward["overshoot_pct"] == forward["overshoot_50k_pct"]
+    assert forward["ripple_pct"] == pytest.approx(200 / 101, rel=0.01)
+    assert forward["ripple_pct"] == forward["ripple_20k_pct"]
+
+
+def test_lock_band_at_its_cap_gives_no_figure_while_others_print(run_folder, capsys):
+    # zeta 0.35 with a 10 kHz crossing still rings when the deck's cap ends its record 150 us after the step
+    write_steps(run_folder, 150)
+    write_lock(run_folder, "20k", 150e-6, 299.8e-6, zeta=0.35, crossing=10e3)
+    write_lock(run_folder, "50k", 150e-6, 350e-6)
+    write_lock(run_folder, "100k", 150e-6, 350e-6, zeta=0.6)
+    assert post.main(["lock", "--t-run", "2e-6"]) == 0
+    captured = capsys.readouterr()
+    result = figures(captured.out)
+    assert "20k gives no figure: not settled" in captured.err
+    assert "x_err_20k_mv" in result
+    assert not [name for name in result if "20k" in name and not name.startswith("x_err")]
+    assert "settle_us" not in result and "overshoot_pct" not in result
+    assert result["overshoot_50k_pct"] == pytest.approx(true_overshoot_pct(0.8), abs=1)
+    assert result["overshoot_100k_pct"] == pytest.approx(true_overshoot_pct(0.6), abs=1.5)
+
+
+def test_lock_reads_a_ringing_loop(run_folder, capsys):
+    # Given time to settle, zeta 0.35 reads its 31% of overshoot; ended where the halves of the last
+    # window straddle the first peak (55.8 us after the step), it gives no figure.
+    write_steps(run_folder, 150)
+    for band in ("50k", "100k"):
+        write_lock(run_folder, band, 150e-6, 350e-6)
+    write_lock(run_folder, "20k", 150e-6, 500e-6, zeta=0.35, crossing=10e3)
+    assert post.main(["lock", "--t-run", "2e-6"]) == 0
+    result = figures(capsys.readouterr().out)
+    assert result["overshoot_20k_pct"] == pytest.approx(true_overshoot_pct(0.35), abs=1)
+    assert result["overshoot_pct"] == result["overshoot_20k_pct"]
+    write_lock(run_folder, "20k", 150e-6, 205.8e-6, zeta=0.35, crossing=10e3)
+    assert post.main(["lock", "--t-run", "2e-6"]) == 0
+    captured = capsys.readouterr()
+    assert "overshoot_20k_pct" not in figures(captured.out)
+    assert "20k gives no figure: not settled" in captured.err
+
+
+def test_lock_missing_or_garbled_record_fails(run_folder, capsys):
+    write_steps(run_folder, 150)
+    for band in ("20k", "50k", "100k"):
+        write_lock(run_folder, band, 150e-6, 350e-6)
+    assert post.main(["lock", "--t-run", "2e-6"]) == 0
+    capsys.readouterr()
+    (run_folder / "lock_50k.dat").unlink()
     assert post.main(["lock", "--t-run", "2e-6"]) == 1
-    assert "not settled" in capsys.readouterr().err
+    assert "no such file" in capsys.readouterr().err
+    (run_folder / "lock_50k.dat").write_text("0 1e-7 0 0 0 0\n1e-6 nan 1e-6 0 1e-6 0\n")
+    assert post.main(["lock", "--t-run", "2e-6"]) == 1
+    assert "not finite" in capsys.readouterr().err
 
 
 def lock_records(run_folder, t_step, slow_after_step=False):
@@ -158,8 +270,10 @@ def test_lock_reads_each_step_time(run_folder, capsys):
     lock_records(run_folder, 60e-6)
     (run_folder / "run.log").write_text("t_step_20k_us = 6.000000e+01\nt_step_50k_us = 6.000000e+01\n"
                                         "t_step_100k_us = 7.000000e+01\n")
-    assert post.main(["lock", "--t-run", "2e-6"]) == 1
-    assert "not settled" in capsys.readouterr().err
+    assert post.main(["lock", "--t-run", "2e-6"]) == 0
+    captured = capsys.readouterr()
+    assert "100k gives no figure: not settled" in captured.err
+    assert "iu_100k_na" not in figures(captured.out)
     write_steps(run_folder, 60)
     assert post.main(["lock", "--t-run", "2e-6"]) == 0
     result = figures(capsys.readouterr().out)
