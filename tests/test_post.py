@@ -172,20 +172,20 @@ def test_lock_of_moving_tail_gives_no_figure(run_folder, capsys):
     assert "no worst-band figure" in captured.err
 
 
-def write_lock(folder, band, t_step, t_end, tau=6e-6, zeta=0.8, crossing=20e3, ripple=0.01):
+def write_lock(folder, band, t_step, t_end, tau=6e-6, zeta=0.8, crossing=20e3, ripple=0.01, x_error=0.0):
     """A band's record: from half its final tail with time constant tau after run (2 us), then a 5% clock
-    step at t_step with a second-order response; clock ripple in phase with phi2."""
+    step at t_step with a second-order response; clock ripple in phase with phi2, X off by x_error."""
     time = np.linspace(0, t_end, int(round(t_end * 50e6)) + 1)
     phase = clock_phase(time, t_step)
     settled = 200e-9 * (1 - 0.5 * np.exp(-np.clip(time - 2e-6, 0, None) / tau))
     current = settled * (1 + ripple * phase / 1.2 + 0.05 * loop_step(time - t_step, zeta, crossing))
-    write_columns(folder / f"lock_{band}.dat", time, current, np.zeros_like(time), phase)
+    write_columns(folder / f"lock_{band}.dat", time, current, np.full_like(time, x_error), phase)
 
 
 def test_lock_worst_in_both_orders(run_folder, capsys):
-    slow = {"tau": 10e-6, "zeta": 0.8, "ripple": 0.02}
-    ringing = {"tau": 6e-6, "zeta": 0.6, "ripple": 0.01}
-    fast = {"tau": 3e-6, "zeta": 0.7, "ripple": 0.005}
+    slow = {"tau": 10e-6, "zeta": 0.8, "ripple": 0.02, "x_error": -3e-3}
+    ringing = {"tau": 6e-6, "zeta": 0.6, "ripple": 0.01, "x_error": 1e-3}
+    fast = {"tau": 3e-6, "zeta": 0.7, "ripple": 0.005, "x_error": 2e-3}
     write_steps(run_folder, 150)
     results = []
     for first, second in ((slow, ringing), (ringing, slow)):
@@ -194,10 +194,11 @@ def test_lock_worst_in_both_orders(run_folder, capsys):
         assert post.main(["lock", "--t-run", "2e-6"]) == 0
         results.append(figures(capsys.readouterr().out))
     forward, backward = results
-    for name in ("settle", "excursion", "overshoot", "ripple"):
-        unit = "us" if name == "settle" else "pct"
+    for name in ("settle", "excursion", "overshoot", "ripple", "x_err"):
+        unit = {"settle": "us", "x_err": "mv"}.get(name, "pct")
         assert forward[f"{name}_20k_{unit}"] == pytest.approx(backward[f"{name}_50k_{unit}"], rel=1e-6)
         assert forward[f"{name}_{unit}"] == backward[f"{name}_{unit}"]
+    assert forward["x_err_mv"] == pytest.approx(3)
     # the slow band settles last and dips furthest, the ringing band overshoots most
     assert forward["settle_us"] == pytest.approx(10 * math.log(50), abs=1.5)
     assert forward["settle_us"] == forward["settle_20k_us"]
