@@ -14,11 +14,18 @@ xdiode2 biasp biasp vdd vdd sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd
 xdiode3 biasp biasp vdd vdd sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdiode4 biasp biasp vdd vdd sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* chop at half the 1 MHz clock, through 1 kOhm, 5 ns edges
-vchop chop_src 0 pulse(0 {vdd} 0.501u 5n 5n 995n 2u)
-vchopn chop_n_src 0 pulse({vdd} 0 0.501u 5n 5n 995n 2u)
-rchop chop_src chop 1k
-rchopn chop_n_src chop_n 1k
+* chop as the master drives it
+* The logic's chop changes on the rising clock edge, and the reference sampler retimes it to the start of
+* phase 2, so the clock generator and the sampler run here as in the master, with run high and the base
+* group alone. Only the sampler's chop outputs are used.
+vclk clk_src 0 pulse(0 {vdd} 0 5n 5n 495n 1u)
+rclk clk_src clk 1k
+vchop chop_src 0 pulse(0 {vdd} 0.1n 5n 5n 995n 2u)
+rchop chop_src chop_logic 1k
+xclock clk hi lo lo phi2 base_c1 base_c1_n base_c2 base_c2_n base_h1 base_h1_n base_h2 base_h2_n mid_c1 mid_c1_n
++ mid_c2 mid_c2_n mid_h1 mid_h1_n mid_h2 mid_h2_n hi_c1 hi_c1_n hi_c2 hi_c2_n hi_h1 hi_h1_n hi_h2 hi_h2_n vdd 0 nonoverlap
+xsampler vref vcm phi2 base_c1 base_c1_n hi lo lo hi chop_logic vref_held vcm_held vcm_settled chop chop_n vdd 0
++ reference_sampler
 vhi hi 0 {vdd}
 vlo lo 0 0
 
@@ -30,7 +37,9 @@ vx_held1 x_held1 0 0.45
 xheld2 vref vcm x_held2 biasp lo hi sense_held2 sense_held2 vdd 0 replica
 vx_held2 x_held2 0 0.45
 
-.option method=gear reltol=1e-4
+* rshunt: 1 TOhm from every node, leakage level; the clock generator and the sampler's latches need it for
+* the slow_cold operating point, as in the master's benches
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 save i(vx_chopped) i(vx_held1) i(vx_held2) v(sense_chopped) v(sense_held1) v(sense_held2)

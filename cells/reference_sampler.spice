@@ -50,18 +50,26 @@ xpreset_p vcm preset_n vcm_settled vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.3
 * to phase 2, so chop may change anywhere around the rising clock edge without racing through. Both
 * are open while run is low, so no node floats in power-down. Minimum devices, except the output
 * inverters, which drive the replica's eight chopper gates.
+* chop_held and chop_held_n each come from their own second latch and inverter, so their edges are not a
+* gate delay apart. 2 um long output inverters slow the edges to about a nanosecond: on the master_chop
+* bench a swap then moves 0.48% of the 20 kHz packet into X at tt, against 1.0% with 0.13 um ones and
+* 1.85% with chop_held_n an inverter behind chop_held.
 xfirst_n chop base_c1 chop_first vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xfirst_p chop base_c1_n chop_first vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xfirst_off_n chop run_n chop_first vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xfirst_off_p chop run chop_first vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xfirst_i_p chop_first_n chop_first vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xfirst_i_n chop_first_n chop_first vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xfirst_b_p chop_first_b chop_first_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xfirst_b_n chop_first_b chop_first_n vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xsecond_n chop_first_n track chop_second vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xsecond_p chop_first_n track_n chop_second vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xheld_p chop_held chop_second vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xheld_n chop_held chop_second vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xheld_i_p chop_held_n chop_held vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xheld_i_n chop_held_n chop_held vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsecond_b_n chop_first_b track chop_second_b vss sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xsecond_b_p chop_first_b track_n chop_second_b vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xheld_p chop_held chop_second vdd vdd sg13_lv_pmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xheld_n chop_held chop_second vss vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xheld_b_p chop_held_n chop_second_b vdd vdd sg13_lv_pmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xheld_b_n chop_held_n chop_second_b vss vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * wire load estimate
 cw_track_top track_top vss 1f
@@ -70,5 +78,7 @@ cw_track track vss 2f
 cw_chop_first chop_first vss 1f
 cw_chop_first_n chop_first_n vss 1f
 cw_chop_second chop_second vss 1f
+cw_chop_second_b chop_second_b vss 1f
+cw_chop_first_b chop_first_b vss 1f
 cw_vcm_sampled vcm_sampled vss 1f
 .ends reference_sampler
