@@ -17,37 +17,43 @@ xtail3 tail bias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.
 xcb_src casp bias vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcb_d casp casp vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* input pair, 200 um2 each for 0.3 mV offset sigma
+* input pair, 1440 um2 each, in weak inversion
+* Offset sigma by the kit's mismatch figures at the tt lock point (gm 9.9 uS pair, 4.6 uS mirror): pair VT 82,
+* pair current factor 10, mirror VT 90, mirror current factor 22, NMOS cascodes 25, PMOS cascodes 1; 127 uV in all.
+* Fingers of 10 um: a single 100 um finger reads about 0.15 V more VT in the kit's model.
 * x drives the mirror side, so the first stage does not invert and the second stage does.
-xinp left x tail tail sg13_lv_pmos w=25u l=8u as=8.5p ad=8.5p ps=50.7u pd=50.7u
-xinn right vcm tail tail sg13_lv_pmos w=25u l=8u as=8.5p ad=8.5p ps=50.7u pd=50.7u
+xinp left x tail tail sg13_lv_pmos w=120u l=12u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u
+xinn right vcm tail tail sg13_lv_pmos w=120u l=12u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u
 
 * PMOS cascodes
 xcpl cascode casp left left sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 xcpr first casp right right sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 
 * self-biased cascode load mirror
-* The mirror devices are 5/40 so that their gate sits near 0.2 V even at fast_hot, which leaves
-* about 0.1 V for each of them and their cascodes. As 10/20 devices the cascodes had about 40 mV
-* at fast_hot, and the OTA gave only 60 dB there.
+* The mirror keeps the W/L of 1/8 so that its gate stays near 0.3 V at every corner, and grows to 800 um2 for
+* offset. Its gate node then holds about 11 pF, a pole near 70 kHz at tt. At fast_hot the NMOS cascodes keep
+* only 80 to 110 mV under a VDSsat of 0.15 V, as before.
 xcas_r cascode mirror vss rhigh w=0.5u l=110u
 xcd mirror cascode fold_in vss sg13_lv_nmos w=4u l=6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xco first cascode fold_out vss sg13_lv_nmos w=4u l=6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmd fold_in mirror vss vss sg13_lv_nmos w=5u l=40u as=1.7p ad=1.7p ps=10.7u pd=10.7u
-xmo fold_out mirror vss vss sg13_lv_nmos w=5u l=40u as=1.7p ad=1.7p ps=10.7u pd=10.7u
+xmd fold_in mirror vss vss sg13_lv_nmos w=10u l=80u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xmo fold_out mirror vss vss sg13_lv_nmos w=10u l=80u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * second stage, NMOS common source at 0.5 uA
-* Its current density is the mirror's, so the balanced first stage sits where both cascodes have room.
+* About 20% above the mirror's current density, so the first stage's output sits 20 to 35 mV above the mirror
+* gate. Where the NMOS cascodes run short of VDS (fast_hot) that evens out the two sides, and X stays within
+* 50 uV of VCM at every corner.
 xload1 out bias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload2 out bias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsecond out first vss vss sg13_lv_nmos w=6.5u l=40u as=2.2p ad=2.2p ps=13.7u pd=13.7u
+xsecond out first vss vss sg13_lv_nmos w=5.6u l=40u as=1.9p ad=1.9p ps=11.9u pd=11.9u
 
-* Miller capacitor, 3 pF, with a nulling rhigh
-* The second stage's 6.5/40 device puts about 2 pF on first, so 1 pF split the poles too little: the loop
-* around Chold crossed near 110 kHz with 30 to 34 degrees at tt. 3 pF brings it to about 50 kHz.
+* Miller capacitor, 4 pF, with a nulling rhigh
+* The mirror's pole near 70 kHz sits at the loop's crossing. The phase peaks between the tuning path's zero and
+* that pole, and slow_cold crosses below the peak, so a larger capacitor alone lowered the margin there. The 840 kOhm rhigh puts the zero near 65 kHz at tt,
+* close to the mirror's pole, which gives that phase back at every corner.
 * During preset the top plate sits on vint, so it already holds the right charge at release.
-xmiller miller_top miller_mid cap_cmim w=44.7u l=44.7u
-xnull miller_mid first vss rhigh w=0.5u l=100u
+xmiller miller_top miller_mid cap_cmim w=51.6u l=51.6u
+xnull miller_mid first vss rhigh w=0.5u l=260u
 xmt_n miller_top preset_n out vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xmt_p miller_top preset out vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 xmv_n miller_top preset vint vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
@@ -96,11 +102,11 @@ xpre_p x preset_n vcm vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u p
 * wire load estimate
 cw_bias bias vss 2f
 cw_ref_low ref_low vss 1f
-cw_tail tail vss 2f
+cw_tail tail vss 4f
 cw_casp casp vss 1f
-cw_left left vss 1f
-cw_right right vss 1f
-cw_mirror mirror vss 2f
+cw_left left vss 2f
+cw_right right vss 2f
+cw_mirror mirror vss 3f
 cw_cascode cascode vss 2f
 cw_first first vss 2f
 cw_out out vss 2f
