@@ -21,7 +21,7 @@ xcb_d casp casp vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * Offset sigma by the kit's mismatch figures at the tt lock point (gm 9.9 uS pair, 4.6 uS mirror): pair VT 82,
 * pair current factor 10, mirror VT 90, mirror current factor 22, NMOS cascodes 25, PMOS cascodes 1; 127 uV in all.
 * Fingers of 10 um: a single 100 um finger reads about 0.15 V more VT in the kit's model.
-* The pair's gate leaks about 70 pA into X at tt in the kit's model, a charge that the loop balances with
+* The pair's gate leaks about 85 pA into X at tt in the kit's model (11 pA for a 25/8 pair), which the loop balances with
 * less tail: the 20 kHz f0 falls 0.9% against the 25/8 pair at tt and 2.4% at fast_hot.
 * x drives the mirror side, so the first stage does not invert and the second stage does.
 xinp left x tail tail sg13_lv_pmos w=120u l=12u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u
