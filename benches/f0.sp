@@ -18,7 +18,7 @@ set num_threads=1
 set benches = $ROOT/benches
 
 * Each band runs from run until the settled-record rule holds (benches/settled.ctl), checked every 2 us on
-* whole clock periods from 50 us after run, or to 150 us after run. The held bias is the mean of the last
+* whole clock periods from 50 us after run, or to 200 us after run. The held bias is the mean of the last
 * 20 periods. Sourcing the rule clears every stop, so each check sets the next one, and reset clears the
 * stops and the save list, so each band sets both again.
 foreach band 20k 50k 100k
@@ -32,13 +32,13 @@ foreach band 20k 50k 100k
   end
   save v(biasp) i(vtail_probe) v(xmaster.xreplica.tail1) v(xmaster.xreplica.tail2)
   stop when time = 52.05u
-  tran 10n 152.1u 0 10n
+  tran 10n 202.1u 0 10n
   let half = 10u
   let lag = 30u
-  repeat 51
+  repeat 76
     let now = vecmax(time)
     source $benches/settled.ctl
-    if settled | (now gt 151.9u)
+    if settled | (now gt 201.9u)
       break
     end
     let check = now + 2u

@@ -5,21 +5,21 @@
 * old clock and chop would both rise (see the bench sources). Sourcing the rule clears every stop, so
 * each check sets the next one.
 stop when time = 53.8u
-tran 10n 302u 0 10n
+tran 10n 352u 0 10n
 
 * Before the step the windows are 20 us long and 30 us apart, so the first check is 50 us after run, and
-* the record steps by 150 us after run whatever its tail does. After the step they are 20 and 32 periods
+* the record steps by 200 us after run whatever its tail does. After the step they are 20 and 32 periods
 * of the faster clock, so that they hold whole chop periods, and the rule is read once both lie after the
 * step, until 150 us after it.
 let t_step = 1
 let half = 10u
 let lag = 30u
 let record_end = 1
-repeat 125
+repeat 150
   let now = vecmax(time)
   source $benches/settled.ctl
   if t_step gt now
-    if settled | (now gt 151.7u)
+    if settled | (now gt 201.7u)
       let t_step = now + 0.2u
       let clock_pulse = vector(7)
       let clock_pulse[1] = @vdd[dc]

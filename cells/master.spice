@@ -35,6 +35,9 @@ cw_hi_h1_n hi_h1_n vss 2f
 cw_hi_h2 hi_h2 vss 2f
 cw_hi_h2_n hi_h2_n vss 2f
 cw_phi2 phi2 vss 1f
+* The logic's chop reaches only the sampler's first latch, whose switches alone would leave it a node of
+* about 1 fF; a lock run at tt, 1.32 V stopped there with timestep too small at a phase edge.
+cw_chop chop vss 5f
 cw_x x vss 3f
 cw_vint vint vss 2f
 cw_vctl vctl vss 2f

@@ -22,13 +22,13 @@ def test_lock_deck_ends_each_record_by_the_rule(tmp_path, monkeypatch, capsys):
 
     # Settled from run, the 20k and 50k bands step at the first check (54 us). 20k rings on to the
     # cap, 150 us after the step; 50k settles near 80 us after it. 100k rings from run to its own cap,
-    # 150 us after run, and ends two checks after its step.
+    # 200 us after run, and ends two checks after its step.
     ends = {band: (post.deck_figure(f"t_step_{band}_us"), post.deck_figure(f"t_end_{band}_us"))
             for band in ("20k", "50k", "100k")}
     assert ends["20k"] == pytest.approx((54, 203.8))
     assert ends["50k"][0] == pytest.approx(54)
     assert 54 + 60 < ends["50k"][1] < 54 + 100
-    assert ends["100k"] == pytest.approx((152, 155.8))
+    assert ends["100k"] == pytest.approx((202, 205.8))
 
     assert post.main(["lock", "--t-run", "2e-6"]) == 0
     captured = capsys.readouterr()
