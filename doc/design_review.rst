@@ -6,7 +6,8 @@ specification and the plan alone. A second review of the plan added two cases (S
 S2). The first circuit was then reviewed from its netlists and short single-block runs (C1 to C4),
 the whole-circuit benches added L1, and the revised plan was reviewed once more (P1 to P3). The whole
 circuit was reviewed from a clean-clone run (W1 to W5), and the plan revised after it once more (Q1 to
-Q5). Each finding below was accepted and the plan was changed. Where the circuit is not changed yet, the
+Q5). The circuit after the corner work was reviewed from a clean-clone run (M1 to M6), and the plan
+revised after that review once more (N1 to N4). Each finding below was accepted and the plan was changed. Where the circuit is not changed yet, the
 case says so and the work stands in ``signoff/pending``.
 Figures in the last column are named by the bench that prints them. "Open" means the case is covered by
 a row that is still in ``signoff/pending``.
@@ -287,3 +288,88 @@ a row that is still in ``signoff/pending``.
      - Open, with the layout: biquad_out a subcircuit of its own, the held filter in the decks' own
        circuit.
      - none yet (``layout`` in ``signoff/pending``)
+   * - M1
+     - Mismatch run, tt. The locked tail and f0 moved together on every band (sample 5 at +9.0, +9.3
+       and +8.5%). The integrator's 25/8 um pair and 5/40 um mirror gave about 0.27 mV of offset at X,
+       and each 0.1 mV moves f0 by 0.72% at dV 14 mV.
+     - f0 mismatch rows 0.7% from their limit
+     - The integrator's pair is 120/12 um (twelve 10 um fingers) and its mirror 10/80 um: 127 uV of
+       input-referred sigma by the kit's mismatch figures (82 uV pair threshold, 90 uV mirror threshold,
+       the rest current factor and cascodes), 120 uV over 30 seeds of a scratch run of the integrator at
+       its DC lock. A 4 pF Miller capacitor with an 840 kOhm nulling rhigh keeps its loop stable.
+     - f0 mismatch rows and the spread table in the README; stability row amplifier_stability
+       @STAB@; the integrator's DC gain at fast_hot on 20 kHz (61 dB) and its gate leakage are open
+       (``margin`` in ``signoff/pending``)
+   * - M2
+     - fast_hot, 1.08 V, 20 kHz. The lock record after the clock step was a fixed 60 us, the tail still
+       moved 0.201%, and the run printed no lock figure for any band.
+     - lock rows pending for a record length
+     - The record after the step ends by the settled-record rule (case N3), capped 150 us after the
+       step. A band that reaches its cap prints none of its figures, the others print theirs, and the
+       worst-band figures print only when every band has one. The record before the step, and each f0
+       record, are capped 200 us after run, since the 20 kHz tail at slow_cold, 1.08 V settles past 150 us
+       (case W5's excursion).
+     - lock rows lock_settle and lock_overshoot at both supply edges at every corner: @LOCK@
+   * - M3
+     - Mismatch run, 100 kHz. Peak gain spans -0.91 to +1.22 dB over the ten samples while the corners
+       give -0.03 to +0.03 dB.
+     - datasheet figure and yield; the gm cell is drawn next
+     - Open, with the gm cell's matching (the load mirror's ratio error, case N1). Peak gain per
+       sample is printed by the f0 bench.
+     - peak gain per sample in the README's spread table (@GAINSPREAD@)
+   * - M4
+     - tt, 100 kHz. f0_100k_typ read 2.81%, every systematic term of one sign, 1.59% of it from the VREF
+       and VCM pins' packets through their 1 kOhm.
+     - f0_100k_typ at 0.14% of margin
+     - The reference sampler: the replica's inputs on copies of VREF and VCM that track in phase 2 and
+       hold in phase 1, and the integrator's VCM input on a two-stage copy of its own, all on 2 pF
+       cap_cmim, with the replica's chop retimed to the start of phase 2. With the pins shorted the same
+       circuit gives f0 within 0.04% of the 1 kOhm pins at tt. The filter's C and the Cc ratios are as
+       specified.
+     - f0_100k_typ @F0TYP@; f0 rows at every corner; the extracted core is still to come (``layout``)
+   * - M5
+     - tt. The loop gain is proportional to dV, and at 50 mV the 20 kHz loop oscillated; the port
+       table gives one VREF and no range.
+     - a user's VREF
+     - Open, with the datasheet: the VREF range over which the loop settles and f0 holds, measured at
+       both ends, and the loop's phase margin at its top.
+     - none yet (``model`` and the datasheet in ``signoff/pending``)
+   * - M6
+     - fast_hot, 20 kHz, from EN. H2 -44.6 dB in both judged periods, the output 2.0 mV above VCM; at
+       slow_cold the output still grows when READY rises.
+     - function_corners on 4 dB of margin
+     - Open, with the gm cell's matching: H2's cause and the 20 kHz READY count from the slowest corner.
+     - from_enable ``thd_db`` at every corner (@FROMEN@)
+   * - N1
+     - Mismatch run with the integrator at 0.15 mV. The filter cells' load-mirror ratio error scales each
+       cell's gm, which the chopped replica cannot see: about 1.6, 1.2 and 0.8% of f0 sigma.
+     - f0 spread budget; explains M3
+     - Open, with the gm cell's matching: wider mirror segments where the doublet allows, the target set
+       from the whole stack (sigma at most 2.5%, every sample within 7%).
+     - f0 mismatch rows and the spread table: @SPREAD@
+   * - N2
+     - Clean clone with every view. Per-run budgets times the run counts, with the model, the flow, the
+       biquad's own configuration and four faults, come to about 270 CPU-minutes against 200.
+     - CI budget
+     - Partly. The stability bench finds each band's lock once (97 to 23 s of CPU at tt). The rest is
+       for the work that adds the views and faults: the whole-circuit runs and the f0 runs must get
+       cheaper.
+     - CPU per run and in total in ``doc/cpu_time.md`` from the clean-clone run (@CPU@); ``ci_run_time`` in
+       ``signoff/pending``
+   * - N3
+     - Lock bench, a loop with a 10 kHz crossing and zeta 0.35. Two 10-period halves straddling an
+       overshoot peak have equal means, so a record ended at the first passing check read 1.7% of
+       overshoot where the truth is 31%.
+     - lock_overshoot could read met for a ringing loop
+     - A record ends only when the rule holds on two 20-period windows 30 us apart whose final values
+       agree, in the deck (``benches/settled.ctl``, shared by f0.sp and lock.sp) and in the post alike.
+     - ``tests/test_measure.py`` and ``tests/test_post.py`` (a zeta 0.35 record reads 31 +- 1% and is not
+       taken as settled at its first peak; zeta 0.6 and 0.8 records settle) and ``tests/test_lock_deck.py``,
+       which plays behavioural tails through the lock bench's own record script in ngspice
+   * - N4
+     - tt, every band. Centring f0 by the filter's cap_cmim would move C and the Cc ratios off the
+       specification.
+     - specification conformance
+     - C and the Cc ratios stay as specified; the pins' term is taken out in the master (case M4).
+     - f0 rows with the pins shorted against 1 kOhm at tt (+0.79, +1.32, +0.85% against +0.81, +1.31,
+       +0.88% before the chop drive was matched, single f0 runs); f0_100k_typ

@@ -103,6 +103,28 @@ gate-level netlist in Icarus through d_cosim, and only its output buffers are on
 | The lock bench's tail excursion from the end of the first PRESET cycle read +47 to +149% at tt and -87 to +78% at slow_cold, against the plan's 10%, although vint ended PRESET only 1.1 mV from its lock value at tt, 1.08 V on 20 kHz. | The excursion is set inside PRESET, not after it. vint falls from 0.45 V onto the four preset diodes, which carry only 4 I_u into about 7 pF, with a time constant of 2 to 3 us (0.279 V at 4 us against 0.230 V locked). BIASP falls from VDD through 22 tail gates on Mctl's 4 I_u alone (1.03 V at 4 us against 0.98 V locked, 1.32 V). The replica's gate loop is still settling at release on 20 kHz (mirror gate 0.072 V and sense 0.308 V at 9.9 us against about 0.25 and 0.45 V locked). The preset current comes from VDD through rhigh, so the tail at the end of PRESET is +5% at 1.32 V and -21% at 1.08 V. | Open. Three attempts in scratch copies of the lock deck at tt, each on top of the one before: 16 preset diodes with the rhigh branches rescaled (worst +11 to -52% after release), a BIASP pull-down switched in during PRESET only, and a preset of the gate loop (sense on VCM and the mirror gate on the driver's own diode). The last gives +51, +35 and +19% (20, 50, 100 kHz) as worst excursions, set during PRESET, and -24 to +21% after release. None of them has been through the lock, f0, master_chop and stability benches at the corners, so none is in the circuit. |
 | H2 on 100 kHz at fast_hot rose from -63.9 to -53.1 dB with the 1.5/2 um pair (tt -71.3 to -58.1 dB), against the plan's -55 dB, while slow_cold fell from -41.4 to -71.6 dB. THD at fast_hot is -49.0 dB. | The held filter alone at the same bias gives -53.3 dB, so it comes from the filter cells, not from the master, the VCM pin or the logic. Not isolated further. A short pair in weak inversion, whose drain current follows VDS exponentially through DIBL, is the first suspect. | Open, against the plan's budget only. |
 
+## Master offset and pin term
+
+The integrator was grown for offset, the replica and the integrator were moved onto sampled copies of the
+VREF and VCM pins, and every record now ends by the settled-record rule at two checks 30 us apart.
+Figures are from single-bench runs on the schematic.
+
+| failure | cause | fix |
+|---|---|---|
+| A single 120 um finger in the integrator's input pair read a threshold of 0.55 V instead of 0.40 V, and left its tail 7 mV of headroom at slow_cold. | The kit's model gives a very wide single finger a higher threshold. | Twelve fingers of 10 um. |
+| A 5 pF Miller capacitor alone, for the larger integrator mirror (10/80 um, its gate pole near 70 kHz), raised the margin at fast_hot but cut it to 41 degrees on 100 kHz at slow_cold. | The loop's crossing at slow_cold moved below the phase peak between the tuning path's zero and the mirror's pole. | 4 pF with an 840 kOhm nulling rhigh, whose zero sits on the mirror's pole: 54.5 degrees or more at every corner (stability runs). |
+| With the larger mirror, X sat 114 uV under VCM at fast_hot, and 216 uV with the first stage's output moved below the mirror gate. | The NMOS cascodes run short of VDS at fast_hot, so the two sides of the first stage differ. | The second stage at 5.6/40 um, about 20% above the mirror's current density, puts the first stage's output 20 to 35 mV above the mirror gate: X within 46 uV of VCM (stability bench's DC lock). |
+| The 1440 um2 integrator pair leaks about 85 pA of gate current into X at tt (11 pA for 25/8 um), which lowers f0 on 20 kHz by about 0.9% at tt and 2.4% at fast_hot. | Gate tunnelling of the thin-oxide PMOS grows with its area. | Open. A 72/12 um pair would cut it by 40% but leave the offset at 149 uV against 150. The shift is systematic and sits inside the f0 rows. |
+| The integrator's DC gain is 61 dB at fast_hot on 20 kHz (57 dB before the resizing), against the plan's 70 dB. | The loop puts vint at 0.16 V there, and the second-stage NMOS is in triode. | Open (``margin`` in ``signoff/pending``). It needs vint placed higher by the bias reference. |
+| With its VCM input on the replica's VCM copy, handed over in phase 1, the integrator held X 0.24 mV low and f0 on 100 kHz came out about 1.7% low. | The integrator's input pair couples about a fifth of X's ripple into the held node, and that copy opened at the top of X's ramp. | The integrator has a two-stage copy of its own that opens at the end of phase 2, when X is halfway up its ramp: the node sits 1.8 uV from the pin's settled level. |
+| With the replica's chop retimed inside the master, a chop swap moved 1.85% of the 20 kHz packet into X at tt (master_chop bench driven through the clock generator and the sampler), against 0.20% with the bench's old 5 ns chop through 1 kOhm. | Sharp chop edges with the complement one gate delay behind. While both chop lines sit at one level, each chopper's transmission gates short VREF to VCM and X to sense. Aligned sharp edges still gave 1.0%. | chop_held and chop_held_n come from two matched second latches and two 2 um long inverters: 0.48, 0.43 and 0.25% at tt, slow_cold and fast_hot. |
+| The master_chop bench's operating point at slow_cold failed once the clock generator and the sampler were in it, and its replicas then sat 6 mV off VCM (swap_pct 27.7%). | The fallback transient operating point leaves the latches and the gate loops in a wrong state. | rshunt 1e12, as in the master's benches. |
+| A lock run at tt, 1.32 V stopped with timestep too small at node chop, at a phase edge 79.5 us in. | With the retimed chop the logic's chop line only meets the sampler's first latch, about 1 fF behind the bench's 1 kOhm. | A 5 fF wire load on chop in the master. |
+| At slow_cold, 1.08 V the 20 kHz tail had not settled by the rule 150 us after run, in the f0 and the lock bench alike (it moved 0.38% between the two windows). | After PRESET the replica's gate loop is still far from its lock (sense at 0.22 V against 0.45 V), so the tail falls from 23 to 5.4 nA, overshoots to 27 nA and creeps to 21.0 nA with a time constant of about 25 us. That is the excursion of design-review case W5, still open. | Records are capped 200 us after run. |
+| A control-language file sourced inside a deck's `.control` replaced the circuit. | ngspice reads a sourced file as a netlist unless its first line is `*ng_script`. | `benches/settled.ctl` and `benches/lock_record.ctl` begin with `*ng_script`. |
+| The first record with the shared rule ran straight to its end. | Sourcing a script clears every `stop` breakpoint. | Each check sets the next stop. |
+| The stability bench's AC sweeps failed with "DC solution failed" when Newton started from the locked point without the transient operating point. | An `op` starts the devices from their initial values, not from the last solution. | The circuit is written out again with the locked node voltages as nodesets and reloaded, and Newton alone then serves the operating point and the four AC sweeps. |
+
 ## Simulation cost
 
 These came up while the CI's CPU time was cut. Each lever was tried on 30 us scratch copies of the decks
