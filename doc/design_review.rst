@@ -60,7 +60,8 @@ a row that is still in ``signoff/pending``.
      - Charge packets through the 1 kOhm VREF and VCM pins shift their means, and f0 locks 0.94% high
        on 100 kHz.
      - costs f0 margin
-     - Kept as a budgeted systematic term. The benches feed both pins through 1 kOhm.
+     - First kept as a budgeted systematic term; at dV 14 mV it grew to 1.59% on 100 kHz, so it is now
+       taken out by the reference sampler (case M4). The benches feed both pins through 1 kOhm.
      - f0_100k_typ
    * - R7
      - Input devices sized for offset load the 5 pF nodes with 0.6 to 1.8 pF, f0 falls 6 to 17% and

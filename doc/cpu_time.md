@@ -87,6 +87,9 @@ takes fewer points at each edge.
 | the same | f0, slow_cold | 150 us a band | 97, 62 and 112 us, 455 s |
 | lock: step once settled, 60 us after it | lock, tt, 1.2 V | 210 us a band | 144, 110 and 120 us, 557 s |
 | lock_overshoot at both supply edges, shared with lock_settle | lock | nine runs | six runs |
+| records that end on two windows 30 us apart (design-review case N3), not one | f0, tt | 90, 65 and 55 us after run, 181 s | 116, 92 and 84 us, 261 s |
+| the same, and the record after the clock step by the rule, not a fixed 60 us | lock, tt, both supply edges | 88 to 148 us a band, 818 s for both runs | 160 to 206 us a band, 1,174 s |
+| each band's lock found once in the stability bench, its node voltages reloaded as nodesets for Newton and the four AC sweeps | stability, tt | 97 s | 23 s, every phase margin within 0.0001 degree |
 | 20 kHz READY after 464 cycles, not 512 | from_enable, tt | 625 us | 577 us, 1,278 s |
 | the same | bands, tt | 1075 us | 1027 us, 2,478 s (before KLU, chgtol and the six-segment stacks) |
 
@@ -103,15 +106,29 @@ alone 384 cycles would do, but the judged slow_cold THD would then read about 1.
 | thd | 250 us from EN on 100 kHz, 10 periods judged from 150 us | 30 minutes |
 | bands | 1027 us: 100 kHz, 50 kHz from 160 us, 20 kHz from 460 us; two periods judged after each READY | 95 minutes |
 | from_enable | 577 us from EN on 20 kHz; READY at 475.5 us, two periods judged | 55 minutes |
-| f0 | the master from run on each band until its tail is settled (at most 150 us), then three AC sweeps of the held filter | 45 minutes |
-| lock | the master from run on each band until settled (at most 150 us), a 5% clock step, then 60 us | 45 minutes |
+| f0 | the master from run on each band until its tail is settled (at most 200 us), then three AC sweeps of the held filter | 45 minutes |
+| lock | the master from run on each band until settled (at most 200 us), a 5% clock step, then until settled again (at most 150 us) | 45 minutes |
 | noise | 80 us of master on 100 kHz and one .noise sweep | 20 minutes |
-| bank, master_chop | a few tens of us of the bank and of the replica alone | 10 minutes |
-| stability | no transient of its own: on each band, an operating point and four AC sweeps, each finding the lock as a 400 us transient operating point in steps of at most 0.1 us | 10 minutes |
+| bank, master_chop | a few tens of us of the bank, and of the replica with the clock generator and the reference sampler that drive its chop | 10 minutes |
+| stability | no transient of its own: on each band, one 400 us transient operating point in steps of at most 0.1 us, then an operating point and four AC sweeps from its node voltages | 10 minutes |
 
-The f0 and lock records end at the first checkpoint where the period-mean tail has moved less than 0.15%
-between the two halves of its last 20 periods, and never run past the old 150 us. bands is the longest
-single run, so it bounds the wall time of CI whatever the number of cores.
+The f0 and lock records are checked every 2 us and end at the first check where two 20-period windows, one
+ending at the check and one 30 us earlier, have each moved less than 0.15% between their halves and agree
+within 0.15% (benches/settled.ctl). The 30 us is the price of reading a ringing loop right: ended at the
+first window that passes, a loop with zeta 0.35 reads 1.7% of overshoot where the truth is 31%. The caps
+are 200 us after run, since the 20 kHz tail at slow_cold, 1.08 V settles past 150 us, and 150 us after the
+clock step. bands is the longest single run, so it bounds the wall time of CI whatever the number of cores.
+
+## The reference sampler
+
+The reference sampler (30 MOS devices and four 2 pF cap_cmim, later two more latches) adds to every run
+that holds the master. In a 30 us trial of the f0 deck at tt, run alone, both circuits took 4,436 time
+points, and the master with the sampler took 23.5 s against 20.7 s, 13.5% more per simulated microsecond,
+with 2% more Newton iterations. The thd run at tt kept its 32,384 points.
+
+One lever was tried against it and not taken: the 17 tail units that load BIASP in the master's benches as
+one 34/8 um device. In three paired 30 us runs of the f0 deck on 100 kHz at tt the ratio of CPU was 1.04
+(0.89 to 1.10), so it saves nothing that the machine's noise does not hide.
 
 ## Clean-clone CI
 
