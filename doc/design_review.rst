@@ -299,7 +299,7 @@ a row that is still in ``signoff/pending``.
        the rest current factor and cascodes), 120 uV over 30 seeds of a scratch run of the integrator at
        its DC lock. A 4 pF Miller capacitor with an 840 kOhm nulling rhigh keeps its loop stable.
      - f0 mismatch rows and the spread table in the README; stability row amplifier_stability
-       @STAB@; the integrator's DC gain at fast_hot on 20 kHz (61 dB) and its gate leakage are open
+       62.6, 64.8 and 54.5 degrees at tt, slow_cold and fast_hot (clean-clone run of 830f5d1; 59.3, 51.5 and 51.0 before); the integrator's DC gain at fast_hot on 20 kHz (61 dB) and its gate leakage are open
        (``margin`` in ``signoff/pending``)
    * - M2
      - fast_hot, 1.08 V, 20 kHz. The lock record after the clock step was a fixed 60 us, the tail still
@@ -310,14 +310,14 @@ a row that is still in ``signoff/pending``.
        worst-band figures print only when every band has one. The record before the step, and each f0
        record, are capped 200 us after run, since the 20 kHz tail at slow_cold, 1.08 V settles past 150 us
        (case W5's excursion).
-     - lock rows lock_settle and lock_overshoot at both supply edges at every corner: @LOCK@
+     - lock rows lock_settle and lock_overshoot at both supply edges at every corner: settle_us 63.5 / 47.5 us at tt, 70.5 / 94.5 us at slow_cold and 69.5 / 68.5 us at fast_hot (1.08 / 1.32 V), overshoot_pct at most 4.9%, fast_hot 1.08 V included (clean-clone run of 830f5d1)
    * - M3
      - Mismatch run, 100 kHz. Peak gain spans -0.91 to +1.22 dB over the ten samples while the corners
        give -0.03 to +0.03 dB.
      - datasheet figure and yield; the gm cell is drawn next
      - Open, with the gm cell's matching (the load mirror's ratio error, case N1). Peak gain per
        sample is printed by the f0 bench.
-     - peak gain per sample in the README's spread table (@GAINSPREAD@)
+     - peak gain per sample in the README's spread table (-0.91 to +1.22 dB, sigma 0.65 dB, clean-clone run of 830f5d1)
    * - M4
      - tt, 100 kHz. f0_100k_typ read 2.81%, every systematic term of one sign, 1.59% of it from the VREF
        and VCM pins' packets through their 1 kOhm.
@@ -327,7 +327,7 @@ a row that is still in ``signoff/pending``.
        cap_cmim, with the replica's chop retimed to the start of phase 2. With the pins shorted the same
        circuit gives f0 within 0.04% of the 1 kOhm pins at tt. The filter's C and the Cc ratios are as
        specified.
-     - f0_100k_typ @F0TYP@; f0 rows at every corner; the extracted core is still to come (``layout``)
+     - f0_100k_typ 1.83% at tt (2.81% before; clean-clone run of 830f5d1); f0 rows at every corner; the extracted core is still to come (``layout``)
    * - M5
      - tt. The loop gain is proportional to dV, and at 50 mV the 20 kHz loop oscillated; the port
        table gives one VREF and no range.
@@ -340,14 +340,14 @@ a row that is still in ``signoff/pending``.
        slow_cold the output still grows when READY rises.
      - function_corners on 4 dB of margin
      - Open, with the gm cell's matching: H2's cause and the 20 kHz READY count from the slowest corner.
-     - from_enable ``thd_db`` at every corner (@FROMEN@)
+     - from_enable ``thd_db`` at every corner (-46.8, -45.8 and -44.2 dB at tt, slow_cold and fast_hot, H2 -44.7 dB at fast_hot, clean-clone run of 830f5d1)
    * - N1
      - Mismatch run with the integrator at 0.15 mV. The filter cells' load-mirror ratio error scales each
        cell's gm, which the chopped replica cannot see: about 1.6, 1.2 and 0.8% of f0 sigma.
      - f0 spread budget; explains M3
      - Open, with the gm cell's matching: wider mirror segments where the doublet allows, the target set
        from the whole stack (sigma at most 2.5%, every sample within 7%).
-     - f0 mismatch rows and the spread table: @SPREAD@
+     - f0 mismatch rows and the spread table: sigma 2.5, 2.3 and 1.6% on 20, 50 and 100 kHz, worst sample 6.9, 8.6 and 6.1% (sample 6), clean-clone run of 830f5d1
    * - N2
      - Clean clone with every view. Per-run budgets times the run counts, with the model, the flow, the
        biquad's own configuration and four faults, come to about 270 CPU-minutes against 200.
@@ -355,7 +355,7 @@ a row that is still in ``signoff/pending``.
      - Partly. The stability bench finds each band's lock once (97 to 23 s of CPU at tt). The rest is
        for the work that adds the views and faults: the whole-circuit runs and the f0 runs must get
        cheaper.
-     - CPU per run and in total in ``doc/cpu_time.md`` from the clean-clone run (@CPU@); ``ci_run_time`` in
+     - CPU per run and in total in ``doc/cpu_time.md`` from the clean-clone run (258 CPU-minutes and 36.0 minutes of wall time for 830f5d1); ``ci_run_time`` in
        ``signoff/pending``
    * - N3
      - Lock bench, a loop with a 10 kHz crossing and zeta 0.35. Two 10-period halves straddling an

@@ -63,62 +63,73 @@ whole-circuit benches run that netlist in Icarus through d_cosim, and only the l
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from the fourth clean-clone `.ci/run`
-of `doc/cpu_time.md` (commit 2f7cb0c, `signoff run signoff/disgmc.toml`, SIGNOFF OPEN: everything that
-failed is in `signoff/pending`). Corners: tt is 1.2 V and 27 C, slow_cold is ss at 1.08 V and 0 C with wcs passives,
-fast_hot is ff at 1.32 V and 70 C with bcs passives.
+Every figure below comes from the schematic (no layout is drawn yet), from the clean-clone `.ci/run` of
+commit 830f5d1 recorded in `doc/cpu_time.md` (`signoff run signoff/disgmc.toml`, SIGNOFF OPEN: everything
+that failed is in `signoff/pending`). Later commits change only documents and a comment. Corners: tt is 1.2 V and 27 C, slow_cold is ss at 1.08 V and
+0 C with wcs passives, fast_hot is ff at 1.32 V and 70 C with bcs passives.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| thd_100k | at most -40 dB | -49.4 dB | -49.4 dB | -48.9 dB | met |
+| thd_100k | at most -40 dB | -49.4 dB | -49.6 dB | -48.9 dB | met |
 | function_typ (bands) | at most -40 dB | -46.8 dB (100 / 50 / 20 kHz: -49.4 / -47.6 / -46.8) | | | met |
-| function_corners (from_enable) | at most -40 dB | -46.9 dB | -45.9 dB | -44.1 dB | met |
-| f0_100k_typ | at most 3% | 2.8% high | | | met |
-| f0_20k / f0_50k / f0_100k | at most 8% | 1.6 / 2.6 / 2.8% high | 3.5 / 3.7 / 3.5% high | 1.1% low / 0.9 / 1.5% high | met |
-| f0 mismatch rows, 10 samples | at most 10% | worst 8.9 / 9.3 / 8.4% | | | met |
+| function_corners (from_enable) | at most -40 dB | -46.8 dB | -45.8 dB | -44.2 dB | met |
+| f0_100k_typ | at most 3% | 1.8% high | | | met, 1.2% of margin |
+| f0_20k / f0_50k / f0_100k | at most 8% | 1.0 / 2.0 / 1.8% high | 3.2 / 3.3 / 3.0% high | 2.8% low / 0.3 / 0.7% high | met |
+| f0 mismatch rows, 10 samples | at most 10% | worst 6.9 / 8.6 / 6.1% | | | met |
 | gain_100k | -2 to +1 dB | +0.03 dB | 0.00 dB | -0.03 dB | met |
-| lock_settle | at most 100 us | 40.5 to 57.5 us | 57.5 to 64.5 us | 65.5 us at 1.32 V; no value at 1.08 V (20 kHz record 0.001% outside the settled-record rule) | open |
-| lock_overshoot | at most 20% | 1.4% | 1.4 to 2.0% | 3.2% at 1.32 V; no value at 1.08 V | open |
-| amplifier_stability | at least 45 degrees | 59.3 | 51.5 | 51.0 | met |
+| lock_settle | at most 100 us | 63.5 us at 1.08 V, 47.5 us at 1.32 V | 70.5 us, 94.5 us | 69.5 us, 68.5 us | met |
+| lock_overshoot | at most 20% | 0.98%, 2.1% | 3.1%, 4.9% | 0.18%, 2.8% | met |
+| amplifier_stability | at least 45 degrees | 62.6 | 64.8 | 54.5 | met |
 | noise | at most 300 uV | 186 uV | 172 uV | 206 uV | met (stretch 200 uV missed at fast_hot) |
-| supply_current | at most 11 uA | 6.08 uA (5.16 transient plus 0.93 logic core) | | | met |
-| tail_headroom (own row) | at least 50 mV | 260 mV | 81 mV | 202 mV | met |
-| replica_swap_charge (own row) | at most 1% | 0.20% | 0.43% | 0.39% | met |
+| supply_current | at most 11 uA | 6.14 uA (5.22 transient plus 0.93 logic core) | | | met |
+| tail_headroom (own row) | at least 50 mV | 261 mV | 82 mV | 201 mV | met |
+| replica_swap_charge (own row) | at most 1% | 0.48% | 0.43% | 0.25% | met |
 | bank_charge (own row) | at most 0.5% | 0.025% | 0.0085% | 0.010% | met |
 | bank_offset (own row) | at most 1% | 0.084% | 0.066% | 0.031% | met |
 | clock_dead_time (own row) | at least 2 ns | 3.03 ns | 3.81 ns | 2.75 ns | met |
+
+The reference sampler took the VREF and VCM pins' term out of f0 (1.59% on 100 kHz before), so f0_100k_typ
+went from 2.81 to 1.83%. What is left at tt is the replica's compression and chop charge, less the
+integrator pair's gate leakage on 20 kHz. The 50 kHz band sits 0.01% outside the plan's centring target of
+2%. The lock rows now have a figure at every corner and supply edge, but the 20 kHz tail at slow_cold,
+1.32 V takes 94.5 us, because the replica's gate loop has not settled when PRESET ends and the tail falls to a
+quarter of its value first (`margin` in `signoff/pending`).
 
 The thd bench also gives the output's harmonics and checks the whole circuit's f0 against the held filter
 at the same bias (a held-filter transient at the run's mean BIASP, same input and DFT window):
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| h2_db | -57.9 | -71.5 | -53.0 |
-| h3_db | -50.1 | -49.4 | -51.1 |
+| h2_db | -57.9 | -71.8 | -53.1 |
+| h3_db | -50.1 | -49.6 | -51.1 |
 | f0_gap_pct (whole circuit less held filter) | +0.04% | +0.04% | +0.03% |
-| held_phase_deg (held AC at 100 kHz) | +9.6 | +13.0 | +1.3 |
+| held_phase_deg (held AC at 100 kHz) | +8.7 | +16.4 | +2.2 |
 
 The held AC's phase lies 12.0, 13.5 and 9.6 degrees above the held transient's at tt, slow_cold and fast_hot.
-That is the cells' compression at 25 mV, a true large-signal shift of -1.4 to -2.0% of f0. The whole-circuit benches lock BIASP about
-0.8 mV higher than the f0 bench at tt, most of it from the 10 ns output delay of the co-simulated logic on
-CHOP (`doc/failures.md`), so the f0 rows and the whole circuit differ by up to about 1%. That term is listed
-in `signoff/pending` (f0_lock_point) until it is separated.
+That is the cells' compression at 25 mV, a true large-signal shift of -1.4 to -2.0% of f0. The whole
+circuit now locks BIASP within 12 uV of the f0 bench at tt (0.76903 against 0.76902 V), against 0.8 mV
+before: the replica's chop is retimed inside the master, so the co-simulated logic's output delay no longer
+reaches it.
 
-The f0 spread over the ten mismatch samples at tt (signed, from each sample's f0):
+The spread over the ten mismatch samples at tt (signed, from each sample's f0, and the peak gain on 100 kHz):
 
-| band | lowest | highest | mean | sigma |
+| figure | lowest | highest | mean | sigma |
 |---|---|---|---|---|
-| 20 kHz | -1.5% | +8.9% | +1.7% | 3.7% |
-| 50 kHz | +0.1% | +9.3% | +2.7% | 3.1% |
-| 100 kHz | +0.3% | +8.4% | +2.6% | 2.6% |
+| f0, 20 kHz | -1.1% | +6.9% | +1.8% | 2.5% |
+| f0, 50 kHz | +1.2% | +8.6% | +3.1% | 2.3% |
+| f0, 100 kHz | +1.1% | +6.1% | +2.6% | 1.6% |
+| peak gain, 100 kHz | -0.91 dB | +1.22 dB | -0.07 dB | 0.65 dB |
 
-Samples 5 and 8 lie far above the others on every band (+8.9 and +7.7% on 20 kHz), so the spread is the
-master's offsets, not the filter's. The lock bench also prints X's distance from VCM at the end of phase 2
-(x_err_mv): at most 0.031 mV over the six runs. The model, logic bench, reset test and flow rows are not built yet.
+Before the integrator was grown the sigma was 3.7, 3.1 and 2.6%. Sample 6 still lies above the others on
+every band (+6.9, +8.6 and +6.1%), so part of the master's common shift is left, and the peak gain still
+spreads as before (the filter cells' load mirrors, design-review case N1). The lock bench prints X's
+distance from VCM at the end of phase 2 (x_err_mv): at most 0.15 mV over the six runs (20 kHz, fast_hot).
+The model, logic bench, reset test and flow rows are not built yet.
 
 The crossings of the specification's ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, each process
 with the other passives) run outside CI with `make crossings`. `doc/crossings.md` holds the last run, in
-which every row held.
+which every row held. It was run on the circuit before the integrator and the reference sampler
+changed, and not again since.
 
 ## Running it
 

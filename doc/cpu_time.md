@@ -147,6 +147,7 @@ the job less its set-up and tests (under a minute).
 | second | c30e455 | the same without chgtol | 33.9 min | 250.8 min | 250.7 min | SIGNOFF OPEN |
 | third | 385df84 | chgtol 1e-13 back in the whole-circuit benches with a 10 ns logic output delay; trapezoidal integration and chgtol 1e-13 in the master's benches | 26.4 min | 185.4 min | 185.2 min | SIGNOFF OPEN |
 | fourth | 2f7cb0c | the corner work: the 1.5/2 um input pair (half the tail current on 100 kHz), the held-filter transient in thd, the stability bench | 23.5 min | 173.0 min | 172.3 min | SIGNOFF OPEN |
+| fifth | 830f5d1 | the master's offset and pin term: the larger integrator, the reference sampler, records that end on two windows 30 us apart, the stability bench's single lock per band | 36.0 min | 258.1 min | 258.5 min | SIGNOFF OPEN |
 
 The third run meets the budget of 200 CPU-minutes and 35 minutes. Two later clean clones of the same
 benches (76f9975 and d64cbff, which change only documents and comments) took 25.9 and 24.8 minutes of wall
@@ -195,6 +196,33 @@ The wider input pair halves the tail currents on 100 kHz, and the whole-circuit 
 with it. The thd bench's held-filter transient (50 ns step limit, no clocks) and AC add about 0.8 minute a
 corner, and the stability bench 5 minutes in all. bands at 23.0 minutes is under the 25 allowed to one run
 and still over its plan of 20.
+
+Each bench in the fifth run:
+
+| bench | runs | minutes a run | minutes in all | against the fourth run |
+|---|---|---|---|---|
+| bands | 1 (tt) | 27.6 | 27.6 | 23.0 |
+| from_enable | 3 | 14.6 (tt), 19.2 (slow_cold), 23.7 (fast_hot) | 57.5 | 39.1 |
+| thd | 3 | 10.8 (tt), 9.2 (slow_cold), 8.8 (fast_hot) | 28.8 | 21.9 |
+| f0 | 13 | 5.7 (tt), 7.9 (slow_cold), 7.0 (fast_hot), 4.0 to 5.2 (10 samples) | 67.2 | 37.8 |
+| lock | 6 | 8.6 to 11.7 | 61.7 | 36.1 |
+| stability | 3 | 0.4 to 0.5 | 1.3 | 5.0 |
+| noise | 3 | 1.4 to 1.7 | 4.7 | 3.7 |
+| bank | 3 | 1.7 to 2.0 | 5.6 | 5.3 |
+| master_chop | 3 | 1.4 to 1.5 | 4.2 | 0.4 |
+| all | 38 | | 258.5 | 172.3 |
+
+The job is over its budget of 200 CPU-minutes and 35 minutes, and bands is over the 25 minutes allowed to one
+run. f0 and lock grew by 78 and 71%, about the 45% of the longer records times the 13.5% of the reference
+sampler, plus records at slow_cold that now run to 160 to 250 us. The whole-circuit runs grew by 36%, more
+than the 10% that 30 us trials of the thd deck at tt show for the new master and integrator together (74.6
+against 67.7 s, 4,661 against 4,609 time points, run one at a time after the CI), so part of it is the
+machine: the same circuit took 173 and 208 CPU-minutes in two clean clones before. signoff starts the runs
+in the order of the locked rows, so the six lock runs start only after the thirteen f0 runs, 19 to 24 minutes
+in, and the last of them sets the wall time. The lever that is left is the loop's settling after PRESET
+(design-review case W5): the records run long because the 20 kHz tail falls to a quarter of its value when
+PRESET ends and then creeps, and a tail that started settled would end every f0 and lock record near its
+first check.
 
 `make typical`, the README's main job, runs the typical f0 and thd runs side by side. On a fresh clone of
 385df84 it took 9.2 minutes of wall time and 12.3 CPU-minutes, with the machine otherwise idle. The thd
