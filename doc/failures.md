@@ -121,7 +121,7 @@ Figures are from single-bench runs on the schematic.
 | The master_chop bench's operating point at slow_cold failed once the clock generator and the sampler were in it, and its replicas then sat 6 mV off VCM (swap_pct 27.7%). | The fallback transient operating point leaves the latches and the gate loops in a wrong state. | rshunt 1e12, as in the master's benches. |
 | A lock run at tt, 1.32 V stopped with timestep too small at node chop, at a phase edge 79.5 us in. | With the retimed chop the logic's chop line only meets the sampler's first latch, about 1 fF behind the bench's 1 kOhm. | A 5 fF wire load on chop in the master. |
 | At slow_cold, 1.08 V the 20 kHz tail had not settled by the rule 150 us after run, in the f0 and the lock bench alike (it moved 0.38% between the two windows). | After PRESET the replica's gate loop is still far from its lock (sense at 0.22 V against 0.45 V), so the tail falls from 23 to 5.4 nA, overshoots to 27 nA and creeps to 21.0 nA with a time constant of about 25 us. That is the excursion of design-review case W5, still open. | Records are capped 200 us after run. |
-| With sense tied to X during PRESET (a gate-loop preset) and the integrator's second stage back at 6.5/40 um, the 20 kHz tail at slow_cold, 1.08 V still fell from 22.7 to 6.6 nA after PRESET, and no lock or f0 record ended sooner (lock runs at every corner, f0 at tt). | The gate loop was settled at release (sense 0.451 V), but the integrator's first stage left its preset level: during PRESET its output is held at the second stage's diode voltage, and after it the first stage's output rose by about 50 mV, pulled vint down by 0.1 V and X 15 mV under VCM. | Not taken; the circuit is as before the attempt. A lock run at slow_cold, 1.32 V of the attempt also stopped with timestep too small at node clk at the clock step. |
+| With sense tied to X during PRESET (a gate-loop preset) and the integrator's second stage back at 6.5/40 um, the 20 kHz tail at slow_cold, 1.08 V still fell from 22.7 to 6.6 nA after PRESET, and no lock or f0 record ended sooner (lock runs at every corner, f0 at tt). | In a 30 us trace of the gate-loop preset alone (second stage still 5.6/40 um) the gate loop was settled at release (sense 0.451 V), but the integrator's first stage left its preset level: during PRESET its output is held at the second stage's diode voltage, and after it the output rose by about 50 mV, pulled vint down by 0.1 V and X 15 mV under VCM. With the second stage at 6.5/40 um the records were no shorter, and that run was not traced. | Not taken; the circuit is as before the attempt. A lock run at slow_cold, 1.32 V of the attempt also stopped with timestep too small at node clk at the clock step. |
 | A control-language file sourced inside a deck's `.control` replaced the circuit. | ngspice reads a sourced file as a netlist unless its first line is `*ng_script`. | `benches/settled.ctl` and `benches/lock_record.ctl` begin with `*ng_script`. |
 | The first record with the shared rule ran straight to its end. | Sourcing a script clears every `stop` breakpoint. | Each check sets the next stop. |
 | The stability bench's AC sweeps failed with "DC solution failed" when Newton started from the locked point without the transient operating point. | An `op` starts the devices from their initial values, not from the last solution. | The circuit is written out again with the locked node voltages as nodesets and reloaded, and Newton alone then serves the operating point and the four AC sweeps. |
