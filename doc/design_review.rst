@@ -245,7 +245,7 @@ a row that is still in ``signoff/pending``.
        at release; three attempts (more preset current, a PRESET-only BIASP pull-down, a gate-loop preset)
        reached +51% at best, so this part stays open.
      - stability row amplifier_stability (at least 45 degrees): 59.3, 51.5 and 51.0 degrees at tt, slow_cold
-       and fast_hot (fourth clean-clone run, 2f7cb0c); lock ``excursion_pct`` +149% at tt, 1.32 V, -87 to +78% at slow_cold and +248% at fast_hot, 1.32 V (``margin`` in ``signoff/pending``)
+       and fast_hot (fourth clean-clone run, 2f7cb0c; 62.6, 64.8 and 54.5 in the run of 830f5d1); lock ``excursion_pct`` +72 and +115% at tt, -90 and -74% at slow_cold and +156 and +219% at fast_hot at 1.08 and 1.32 V (clean-clone run of 830f5d1; ``margin`` in ``signoff/pending``)
    * - Q1
      - slow_cold, 1.08 V. Of the headroom levers only a 4 to 5 times wider input pair closes W1, and
        it raises the replica's compression.
