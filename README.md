@@ -65,7 +65,8 @@ whole-circuit benches run that netlist in Icarus through d_cosim, and only the l
 
 Every figure below comes from the schematic (no layout is drawn yet), from the clean-clone `.ci/run` of
 commit 830f5d1 recorded in `doc/cpu_time.md` (`signoff run signoff/disgmc.toml`, SIGNOFF OPEN: everything
-that failed is in `signoff/pending`). Later commits change only documents and a comment. Corners: tt is 1.2 V and 27 C, slow_cold is ss at 1.08 V and
+that failed is in `signoff/pending`). A clean-clone run of d6815f0, whose cells, benches and measurement code
+are the same, gave the same values. Corners: tt is 1.2 V and 27 C, slow_cold is ss at 1.08 V and
 0 C with wcs passives, fast_hot is ff at 1.32 V and 70 C with bcs passives.
 
 | row | limit | tt | slow_cold | fast_hot | status |

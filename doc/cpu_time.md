@@ -148,6 +148,7 @@ the job less its set-up and tests (under a minute).
 | third | 385df84 | chgtol 1e-13 back in the whole-circuit benches with a 10 ns logic output delay; trapezoidal integration and chgtol 1e-13 in the master's benches | 26.4 min | 185.4 min | 185.2 min | SIGNOFF OPEN |
 | fourth | 2f7cb0c | the corner work: the 1.5/2 um input pair (half the tail current on 100 kHz), the held-filter transient in thd, the stability bench | 23.5 min | 173.0 min | 172.3 min | SIGNOFF OPEN |
 | fifth | 830f5d1 | the master's offset and pin term: the larger integrator, the reference sampler, records that end on two windows 30 us apart, the stability bench's single lock per band | 36.0 min | 258.1 min | 258.5 min | SIGNOFF OPEN |
+| sixth | d6815f0 | the same cells and benches (documents only) | 33.0 min | 236.8 min | 236.5 min | SIGNOFF OPEN, the same values.csv |
 
 The third run meets the budget of 200 CPU-minutes and 35 minutes. Two later clean clones of the same
 benches (76f9975 and d64cbff, which change only documents and comments) took 25.9 and 24.8 minutes of wall
@@ -212,8 +213,10 @@ Each bench in the fifth run:
 | master_chop | 3 | 1.4 to 1.5 | 4.2 | 0.4 |
 | all | 38 | | 258.5 | 172.3 |
 
-The job is over its budget of 200 CPU-minutes and 35 minutes, and bands is over the 25 minutes allowed to one
-run. f0 and lock grew by 78 and 71%, about the 45% of the longer records times the 13.5% of the reference
+The job is over its budget of 200 CPU-minutes and, in this run, of 35 minutes, and bands is over the 25
+minutes allowed to one run. The sixth run, on the same cells and benches, took 33.0 minutes and 236.8
+CPU-minutes with bands at 25.6, f0 at 63.4 and lock at 56.8 minutes, so the machine moves the job by about
+10%. On 2 cores 237 to 258 CPU-minutes would take two hours or more, beyond CI's limit. f0 and lock grew by 78 and 71%, about the 45% of the longer records times the 13.5% of the reference
 sampler, plus records at slow_cold that now run to 160 to 250 us. The whole-circuit runs grew by 36%, more
 than the 10% that 30 us trials of the thd deck at tt show for the new master and integrator together (74.6
 against 67.7 s, 4,661 against 4,609 time points, run one at a time after the CI), so part of it is the
