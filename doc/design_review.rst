@@ -355,7 +355,7 @@ a row that is still in ``signoff/pending``.
      - Partly. The stability bench finds each band's lock once (97 to 23 s of CPU at tt). The rest is
        for the work that adds the views and faults: the whole-circuit runs and the f0 runs must get
        cheaper.
-     - CPU per run and in total in ``doc/cpu_time.md`` from the clean-clone run (258 CPU-minutes and 36.0 minutes of wall time for 830f5d1); ``ci_run_time`` in
+     - CPU per run and in total in ``doc/cpu_time.md`` from the clean-clone run (258 CPU-minutes and 36.0 minutes of wall time for 830f5d1, 237 and 33.0 for d6815f0 with the same cells and benches); ``ci_run_time`` in
        ``signoff/pending``
    * - N3
      - Lock bench, a loop with a 10 kHz crossing and zeta 0.35. Two 10-period halves straddling an
