@@ -324,8 +324,8 @@ a row that is still in ``signoff/pending``.
      - f0_100k_typ at 0.14% of margin
      - The reference sampler: the replica's inputs on copies of VREF and VCM that track in phase 2 and
        hold in phase 1, and the integrator's VCM input on a two-stage copy of its own, all on 2 pF
-       cap_cmim, with the replica's chop retimed to the start of phase 2. With the pins shorted the same
-       circuit gives f0 within 0.04% of the 1 kOhm pins at tt. The filter's C and the Cc ratios are as
+       cap_cmim, with the replica's chop retimed to the start of phase 2. With the pins shorted the sampler
+       as first built, before its chop outputs were matched, gave f0 within 0.04% of the 1 kOhm pins at tt. The filter's C and the Cc ratios are as
        specified.
      - f0_100k_typ 1.83% at tt (2.81% before; clean-clone run of 830f5d1); f0 rows at every corner; the extracted core is still to come (``layout``)
    * - M5
