@@ -149,6 +149,7 @@ the job less its set-up and tests (under a minute).
 | fourth | 2f7cb0c | the corner work: the 1.5/2 um input pair (half the tail current on 100 kHz), the held-filter transient in thd, the stability bench | 23.5 min | 173.0 min | 172.3 min | SIGNOFF OPEN |
 | fifth | 830f5d1 | the master's offset and pin term: the larger integrator, the reference sampler, records that end on two windows 30 us apart, the stability bench's single lock per band | 36.0 min | 258.1 min | 258.5 min | SIGNOFF OPEN |
 | sixth | d6815f0 | the same cells and benches (documents only) | 33.0 min | 236.8 min | 236.5 min | SIGNOFF OPEN, the same values.csv |
+| seventh | 0d7ffcf | the same cells and benches (documents only) | 31.1 min | 222.1 min | | SIGNOFF OPEN, the same values.csv |
 
 The third run meets the budget of 200 CPU-minutes and 35 minutes. Two later clean clones of the same
 benches (76f9975 and d64cbff, which change only documents and comments) took 25.9 and 24.8 minutes of wall
