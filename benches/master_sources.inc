@@ -1,36 +1,45 @@
 * bench sources and loads of the tuning master alone, standing in for the control logic
-vdd vdd 0 {vdd}
+* supply_start = 1 starts from the operating point with VDD on. With supply_start = 0 and uic, VDD ramps up
+* from 0 V in the first microsecond with run low and every complement following it. The clock starts at
+* t_clock and the chop at t_chop.
+.param supply_start=1 t_clock=0 t_chop=0
+vdd vdd 0 pwl(0 {supply_start*vdd} 1u {vdd})
 vss vss 0 0
 
 * clock, 1 MHz, and chop at half its rate
 * A bench that steps the clock alters both pulses while its run is stopped where both are low. A pulse plans
 * its next edge only when it reaches the edge it planned last, so the step must fall where the old clock and
 * chop both rise (an even microsecond), or the new edges are stepped over.
-vclk clk_src 0 pulse(0 {vdd} 0 5n 5n 495n 1u)
+vclk clk_src 0 pulse(0 {vdd} {t_clock} 5n 5n 495n 1u)
 rclk clk_src clk 1k
-vchop chop_src 0 pulse(0 {vdd} 0.1n 5n 5n 995n 2u)
+vchop chop_src 0 pulse(0 {vdd} {t_chop+0.1n} 5n 5n 995n 2u)
 rchop chop_src chop 1k
-bchop_n chop_n_src 0 v = {vdd} - v(chop_src)
+bchop_n chop_n_src 0 v = v(vdd) - v(chop_src)
 rchop_n chop_n_src chop_n 1k
 
 * run and preset, as the control logic gives them: both change on a rising clk edge, so preset ends as phi1 starts
 vrun run_src 0 pwl(0 0 {t_run} 0 {t_run+5n} {vdd})
 rrun run_src run 1k
-vrun_n run_n_src 0 pwl(0 {vdd} {t_run} {vdd} {t_run+5n} 0)
+vrun_n run_n_src 0 pwl(0 {supply_start*vdd} 1u {vdd} {t_run} {vdd} {t_run+5n} 0)
 rrun_n run_n_src run_n 1k
 vpreset preset_src 0 pwl(0 0 {t_run} 0 {t_run+5n} {vdd} {t_run+8u} {vdd} {t_run+8u+5n} 0)
 rpreset preset_src preset 1k
-vpreset_n preset_n_src 0 pwl(0 {vdd} {t_run} {vdd} {t_run+5n} 0 {t_run+8u} 0 {t_run+8u+5n} {vdd})
+vpreset_n preset_n_src 0 pwl(0 {supply_start*vdd} 1u {vdd}
++ {t_run} {vdd} {t_run+5n} 0 {t_run+8u} 0 {t_run+8u+5n} {vdd})
 rpreset_n preset_n_src preset_n 1k
 
 * band selection: sel_mid and sel_hi at start, and after t_band
-vsel_mid sel_mid_src 0 pwl(0 {mid_start*vdd} {t_band} {mid_start*vdd} {t_band+5n} {mid_next*vdd})
+vsel_mid sel_mid_src 0 pwl(0 {supply_start*mid_start*vdd} 1u {mid_start*vdd}
++ {t_band} {mid_start*vdd} {t_band+5n} {mid_next*vdd})
 rsel_mid sel_mid_src sel_mid 1k
-vsel_mid_n sel_mid_n_src 0 pwl(0 {vdd-mid_start*vdd} {t_band} {vdd-mid_start*vdd} {t_band+5n} {vdd-mid_next*vdd})
+vsel_mid_n sel_mid_n_src 0 pwl(0 {supply_start*(vdd-mid_start*vdd)} 1u {vdd-mid_start*vdd}
++ {t_band} {vdd-mid_start*vdd} {t_band+5n} {vdd-mid_next*vdd})
 rsel_mid_n sel_mid_n_src sel_mid_n 1k
-vsel_hi sel_hi_src 0 pwl(0 {hi_start*vdd} {t_band2} {hi_start*vdd} {t_band2+5n} {hi_next*vdd})
+vsel_hi sel_hi_src 0 pwl(0 {supply_start*hi_start*vdd} 1u {hi_start*vdd}
++ {t_band2} {hi_start*vdd} {t_band2+5n} {hi_next*vdd})
 rsel_hi sel_hi_src sel_hi 1k
-vsel_hi_n sel_hi_n_src 0 pwl(0 {vdd-hi_start*vdd} {t_band2} {vdd-hi_start*vdd} {t_band2+5n} {vdd-hi_next*vdd})
+vsel_hi_n sel_hi_n_src 0 pwl(0 {supply_start*(vdd-hi_start*vdd)} 1u {vdd-hi_start*vdd}
++ {t_band2} {vdd-hi_start*vdd} {t_band2+5n} {vdd-hi_next*vdd})
 rsel_hi_n sel_hi_n_src sel_hi_n 1k
 
 * references

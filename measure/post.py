@@ -150,24 +150,31 @@ def f0(arguments):
             say("gain_100k_db", gain)
 
 
+def from_run(arguments, time, current, t_run, t_end):
+    """Period means from run to t_end, their settled final value, and the settling and excursion against it."""
+    period = arguments.period
+    centres, means = period_means(time, current, period, t_run, t_end)
+    locked = settled_final(means, arguments.settled_periods, gap=periods_apart(arguments.settled_gap, period))
+    return means, locked, {
+        "settle": (settle_time(centres, means, 0.01, final=locked) - t_run) * 1e6,
+        # from the end of the first preset cycle, so the start from zero before the preset acts is left out
+        "excursion": excursion_pct(centres, means, locked, t_run + period),
+        "iu": locked * 1e9,
+    }
+
+
 def lock_band(arguments, time, current, t_step):
     """Settling from run, excursion, overshoot after the clock step and ripple of one band."""
     period = arguments.period
-    centres, means = period_means(time, current, period, arguments.t_run, t_step)
-    locked = settled_final(means, arguments.settled_periods, gap=periods_apart(arguments.settled_gap, period))
+    _, locked, figures = from_run(arguments, time, current, arguments.t_run, t_step)
     # The clock runs CLOCK_STEP times faster after the step, so its periods are shorter.
     after_period = period / CLOCK_STEP
     _, after_means = period_means(time, current, after_period, t_step, time[-1])
     final = settled_final(after_means, arguments.settled_periods,
                           gap=periods_apart(arguments.settled_gap, after_period))
-    return {
-        "settle": (settle_time(centres, means, 0.01, final=locked) - arguments.t_run) * 1e6,
-        # from the end of the first preset cycle, so the start from zero before the preset acts is left out
-        "excursion": excursion_pct(centres, means, locked, arguments.t_run + period),
-        "overshoot": overshoot_pct(after_means, locked, final),
-        "ripple": ripple_pct(time, current, t_step - 10 * period, t_step),
-        "iu": locked * 1e9,
-    }
+    figures["overshoot"] = overshoot_pct(after_means, locked, final)
+    figures["ripple"] = ripple_pct(time, current, t_step - 10 * period, t_step)
+    return figures
 
 
 def lock(arguments):
@@ -210,14 +217,40 @@ def lock(arguments):
             unit = "us" if name == "settle" else "pct"
             say(f"{name}_{band}_{unit}", figures[band][name])
         say(f"iu_{band}_na", figures[band]["iu"])
-    if len(figures) < len(records):
-        print("measure.post lock: no worst-band figure, since a band has none", file=sys.stderr)
-        return
-    say("settle_us", worst({band: value["settle"] for band, value in figures.items()})[1])
-    band = worst({band: abs(value["excursion"]) for band, value in figures.items()})[0]
-    say("excursion_pct", figures[band]["excursion"])
-    say("overshoot_pct", worst({band: value["overshoot"] for band, value in figures.items()})[1])
-    say("ripple_pct", worst({band: value["ripple"] for band, value in figures.items()})[1])
+
+    # The second record of each band starts from a supply ramp, with run later; it has no clock step.
+    t_ramp = deck_figure("run_ramp_us") * 1e-6
+    ramp = {}
+    for band in BANDS:
+        time, (current,) = read_wrdata(run_folder() / f"lock_ramp_{band}.dat", 1)
+        if not time[0] < t_ramp < time[-1]:
+            raise MeasureError(f"lock_ramp_{band}: run at {t_ramp * 1e6:.4g} us is outside the record")
+        try:
+            _, _, ramp[band] = from_run(arguments, time, current, t_ramp, time[-1])
+        except Unsettled as error:
+            no_figure("lock", f"ramp_{band}", error)
+            continue
+        say(f"settle_ramp_{band}_us", ramp[band]["settle"])
+        say(f"excursion_ramp_{band}_pct", ramp[band]["excursion"])
+
+    if len(figures) == len(records):
+        say("settle_dc_us", worst({band: value["settle"] for band, value in figures.items()})[1])
+        band = worst({band: abs(value["excursion"]) for band, value in figures.items()})[0]
+        say("excursion_pct", figures[band]["excursion"])
+        say("overshoot_pct", worst({band: value["overshoot"] for band, value in figures.items()})[1])
+        say("ripple_pct", worst({band: value["ripple"] for band, value in figures.items()})[1])
+    else:
+        print("measure.post lock: no worst-band figure from the operating point, since a band has none",
+              file=sys.stderr)
+    if len(ramp) == len(BANDS):
+        say("settle_ramp_us", worst({band: value["settle"] for band, value in ramp.items()})[1])
+    else:
+        print("measure.post lock: no worst-band figure from the supply ramp, since a band has none",
+              file=sys.stderr)
+    if len(figures) == len(records) and len(ramp) == len(BANDS):
+        starts = {f"{band}": value["settle"] for band, value in figures.items()}
+        starts.update({f"ramp_{band}": value["settle"] for band, value in ramp.items()})
+        say("settle_us", worst(starts)[1])
 
 
 def stability(arguments):

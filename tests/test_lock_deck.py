@@ -2,10 +2,11 @@ import math
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from measure import post
-from records import true_overshoot_pct
+from records import loop_step, true_overshoot_pct
 
 ROOT = Path(__file__).parent.parent
 
@@ -29,6 +30,10 @@ def test_lock_deck_ends_each_record_by_the_rule(tmp_path, monkeypatch, capsys):
     assert ends["50k"][0] == pytest.approx(54)
     assert 54 + 60 < ends["50k"][1] < 54 + 100
     assert ends["100k"] == pytest.approx((202, 205.8))
+    # Without a clock step, the damped start ends at the first check that holds, the ringing one at the cap.
+    ramp_ends = {band: post.deck_figure(f"t_end_ramp_{band}_us") for band in ("20k", "50k", "100k")}
+    assert 54 < ramp_ends["20k"] == ramp_ends["100k"] < 150
+    assert ramp_ends["50k"] == pytest.approx(201.8)
 
     assert post.main(["lock", "--t-run", "2e-6"]) == 0
     captured = capsys.readouterr()
@@ -39,4 +44,11 @@ def test_lock_deck_ends_each_record_by_the_rule(tmp_path, monkeypatch, capsys):
     assert result["iu_50k_na"] == pytest.approx(200 * 1.005, rel=1e-3)
     assert result["ripple_50k_pct"] == pytest.approx(1.02 / 1.005, rel=0.01)
     assert not {"settle_us", "overshoot_pct", "settle_20k_us", "overshoot_100k_pct"} & set(result)
+    assert "ramp_50k gives no figure: not settled" in captured.err
+    # settling of zeta 0.8 from half its final value, to 1%, read on the continuous response
+    time = np.linspace(0, 200e-6, 200001)
+    outside = time[np.abs(0.5 * (1 - loop_step(time, 0.8, 10e3))) > 0.01]
+    assert result["settle_ramp_20k_us"] == pytest.approx(outside[-1] * 1e6, abs=1.5)
+    assert result["settle_ramp_100k_us"] == result["settle_ramp_20k_us"]
+    assert "settle_ramp_us" not in result
     assert math.isfinite(result["x_err_mv"])

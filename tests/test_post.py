@@ -26,9 +26,25 @@ def clock_phase(time, t_step):
     return np.where(np.mod(cycles, 1) >= 0.5, 1.2, 0.0)
 
 
-def write_steps(folder, t_step_us):
+RUN_RAMP = 101e-6
+
+
+def write_steps(folder, t_step_us, ramp_taus=(3e-6, 3e-6, 3e-6)):
+    """The deck's step times, and for each band a record from a supply ramp with run at RUN_RAMP, which
+    settles from half its final tail with time constant tau (None leaves the record out)."""
     (folder / "run.log").write_text("".join(f"t_step_{band}_us = {t_step_us:.6e}\n"
-                                            for band in ("20k", "50k", "100k")))
+                                            for band in ("20k", "50k", "100k"))
+                                    + f"run_ramp_us = {RUN_RAMP * 1e6:.6e}\n")
+    for band, tau in zip(("20k", "50k", "100k"), ramp_taus):
+        if tau is not None:
+            write_ramp(folder, band, tau)
+
+
+def write_ramp(folder, band, tau, t_end=220e-6):
+    time = np.linspace(0, t_end, int(round(t_end * 20e6)) + 1)
+    since = time - RUN_RAMP
+    current = np.where(since < 0, 0.0, 200e-9 * (1 - 0.5 * np.exp(-np.clip(since, 0, None) / tau)))
+    write_columns(folder / f"lock_ramp_{band}.dat", time, current)
 
 
 def figures(text):
@@ -167,9 +183,10 @@ def test_lock_of_moving_tail_gives_no_figure(run_folder, capsys):
     write_steps(run_folder, 100)
     assert post.main(["lock", "--t-run", "2e-6"]) == 0
     captured = capsys.readouterr()
-    assert set(figures(captured.out)) == {"x_err_20k_mv", "x_err_50k_mv", "x_err_100k_mv", "x_err_mv"}
+    assert {name for name in figures(captured.out) if "ramp" not in name} == {
+        "x_err_20k_mv", "x_err_50k_mv", "x_err_100k_mv", "x_err_mv"}
     assert captured.err.count("not settled") == 3
-    assert "no worst-band figure" in captured.err
+    assert "no worst-band figure from the operating point" in captured.err
 
 
 def write_lock(folder, band, t_step, t_end, tau=6e-6, zeta=0.8, crossing=20e3, ripple=0.01, x_error=0.0):
@@ -220,7 +237,8 @@ def test_lock_band_at_its_cap_gives_no_figure_while_others_print(run_folder, cap
     result = figures(captured.out)
     assert "20k gives no figure: not settled" in captured.err
     assert "x_err_20k_mv" in result
-    assert not [name for name in result if "20k" in name and not name.startswith("x_err")]
+    own = ("x_err", "settle_ramp", "excursion_ramp")
+    assert not [name for name in result if "20k" in name and not name.startswith(own)]
     assert "settle_us" not in result and "overshoot_pct" not in result
     assert result["overshoot_50k_pct"] == pytest.approx(true_overshoot_pct(0.8), abs=1)
     assert result["overshoot_100k_pct"] == pytest.approx(true_overshoot_pct(0.6), abs=1.5)
@@ -269,8 +287,9 @@ def lock_records(run_folder, t_step, slow_after_step=False):
 def test_lock_reads_each_step_time(run_folder, capsys):
     # a step read as 10 us late would put the 5% step inside the locked record
     lock_records(run_folder, 60e-6)
+    write_steps(run_folder, 60)
     (run_folder / "run.log").write_text("t_step_20k_us = 6.000000e+01\nt_step_50k_us = 6.000000e+01\n"
-                                        "t_step_100k_us = 7.000000e+01\n")
+                                        "t_step_100k_us = 7.000000e+01\nrun_ramp_us = 101\n")
     assert post.main(["lock", "--t-run", "2e-6"]) == 0
     captured = capsys.readouterr()
     assert "100k gives no figure: not settled" in captured.err
@@ -284,11 +303,13 @@ def test_lock_reads_each_step_time(run_folder, capsys):
 
 def test_lock_without_step_time_fails(run_folder, capsys):
     lock_records(run_folder, 60e-6)
-    (run_folder / "run.log").write_text("t_step_20k_us = 6.000000e+01\nt_step_50k_us = 6.000000e+01\n")
+    write_steps(run_folder, 60)
+    (run_folder / "run.log").write_text("t_step_20k_us = 6.000000e+01\nt_step_50k_us = 6.000000e+01\n"
+                                        "run_ramp_us = 101\n")
     assert post.main(["lock", "--t-run", "2e-6"]) == 1
     assert "t_step_100k_us" in capsys.readouterr().err
     (run_folder / "run.log").write_text("t_step_20k_us = 6.000000e+01\nt_step_50k_us = 6.000000e+01\n"
-                                        "t_step_100k_us = sixty\n")
+                                        "t_step_100k_us = sixty\nrun_ramp_us = 101\n")
     assert post.main(["lock", "--t-run", "2e-6"]) == 1
     write_steps(run_folder, 170)
     assert post.main(["lock", "--t-run", "2e-6"]) == 1
@@ -300,6 +321,70 @@ def test_lock_clock_not_stepped_fails(run_folder, capsys):
     write_steps(run_folder, 60)
     assert post.main(["lock", "--t-run", "2e-6"]) == 1
     assert "faster" in capsys.readouterr().err
+
+
+def test_lock_worst_start_in_both_orders(run_folder, capsys):
+    # The operating-point records settle with 6 us on every band; the ramp records of 20k and 50k with 3
+    # and 12 us, in both orders. settle_us is the worst of both starts.
+    results = []
+    for taus in ((3e-6, 12e-6, 3e-6), (12e-6, 3e-6, 3e-6)):
+        for band in ("20k", "50k", "100k"):
+            write_lock(run_folder, band, 150e-6, 350e-6, tau=6e-6)
+        write_steps(run_folder, 150, ramp_taus=taus)
+        assert post.main(["lock", "--t-run", "2e-6"]) == 0
+        results.append(figures(capsys.readouterr().out))
+    forward, backward = results
+    assert forward["settle_ramp_50k_us"] == pytest.approx(backward["settle_ramp_20k_us"], rel=1e-6)
+    assert forward["settle_ramp_20k_us"] == pytest.approx(3 * math.log(50), abs=1.5)
+    assert forward["settle_ramp_us"] == backward["settle_ramp_us"] == pytest.approx(12 * math.log(50), abs=1.5)
+    assert forward["settle_dc_us"] == pytest.approx(6 * math.log(50), abs=1.5)
+    assert forward["settle_us"] == forward["settle_ramp_us"] == backward["settle_us"]
+    # the tail starts at half its final value, so the second period's mean is 39% low with 12 us
+    assert forward["excursion_ramp_50k_pct"] == pytest.approx(
+        -50 * 12 * (math.exp(-1 / 12) - math.exp(-2 / 12)), abs=0.5)
+
+    # the operating-point start the slower one
+    for band in ("20k", "50k", "100k"):
+        write_lock(run_folder, band, 150e-6, 350e-6, tau=10e-6)
+    write_steps(run_folder, 150, ramp_taus=(3e-6, 3e-6, 3e-6))
+    assert post.main(["lock", "--t-run", "2e-6"]) == 0
+    result = figures(capsys.readouterr().out)
+    assert result["settle_us"] == result["settle_dc_us"] == pytest.approx(10 * math.log(50), abs=1.5)
+    assert result["settle_ramp_us"] == pytest.approx(3 * math.log(50), abs=1.5)
+
+
+def test_lock_ramp_record_still_moving_gives_no_settle(run_folder, capsys):
+    # a 40 us tail from the ramp has not settled by the record's end: no ramp or worst-start figure
+    for band in ("20k", "50k", "100k"):
+        write_lock(run_folder, band, 150e-6, 350e-6)
+    write_steps(run_folder, 150, ramp_taus=(3e-6, 40e-6, 3e-6))
+    assert post.main(["lock", "--t-run", "2e-6"]) == 0
+    captured = capsys.readouterr()
+    result = figures(captured.out)
+    assert "ramp_50k gives no figure: not settled" in captured.err
+    assert "settle_ramp_20k_us" in result and "settle_dc_us" in result
+    assert not {"settle_ramp_50k_us", "settle_ramp_us", "settle_us"} & set(result)
+
+
+def test_lock_missing_or_garbled_ramp_record_fails(run_folder, capsys):
+    for band in ("20k", "50k", "100k"):
+        write_lock(run_folder, band, 150e-6, 350e-6)
+    write_steps(run_folder, 150, ramp_taus=(3e-6, None, 3e-6))
+    assert post.main(["lock", "--t-run", "2e-6"]) == 1
+    assert "lock_ramp_50k.dat" in capsys.readouterr().err
+    (run_folder / "lock_ramp_50k.dat").write_text("0 1e-7\n1e-6 nan\n")
+    assert post.main(["lock", "--t-run", "2e-6"]) == 1
+    write_ramp(run_folder, "50k", 3e-6)
+    assert post.main(["lock", "--t-run", "2e-6"]) == 0
+    capsys.readouterr()
+    # run after the record's end, or not printed by the deck
+    log = run_folder / "run.log"
+    log.write_text(log.read_text().replace("run_ramp_us = 1.010000e+02", "run_ramp_us = 300"))
+    assert post.main(["lock", "--t-run", "2e-6"]) == 1
+    assert "outside the record" in capsys.readouterr().err
+    log.write_text(log.read_text().replace("run_ramp_us = 300\n", ""))
+    assert post.main(["lock", "--t-run", "2e-6"]) == 1
+    assert "run_ramp_us" in capsys.readouterr().err
 
 
 def test_missing_file_fails(run_folder, capsys):

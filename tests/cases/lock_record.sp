@@ -20,6 +20,10 @@ btail 0 tail_probe i = 200n * (1 + 0.01 * v(clk) / {vdd} - 0.0002 * v(chop) / {v
 .control
 set num_threads=1
 set benches = $ROOT/benches
+set run_at = 2e-6
+set from_ramp = 0
+set clock_step = 1
+set prefix = ""
 * 20k: settled before the step, ringing after it; 50k: damped; 100k: ringing from run, no step response
 foreach band 20k 50k 100k
   if $band eq 50k
@@ -37,5 +41,24 @@ foreach band 20k 50k 100k
   let x_error = 0 * v(phi2)
   wrdata lock_{$band}.dat i(vtail_probe) x_error v(phi2)
 end
+
+* Records from a supply ramp have no clock step: a damped start ends by the rule, a ringing one at the cap,
+* 200 us after run.
+alterparam start = 0.5
+alterparam t_jump = 1
+set clock_step = 0
+set prefix = ramp_
+foreach band 20k 50k 100k
+  if $band eq 50k
+    alterparam zeta = 0.35
+  else
+    alterparam zeta = 0.8
+  end
+  reset
+  save i(vtail_probe)
+  source $benches/lock_record.ctl
+  wrdata lock_ramp_{$band}.dat i(vtail_probe)
+end
+echo "run_ramp_us = 2"
 .endc
 .end
