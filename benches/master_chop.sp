@@ -29,12 +29,12 @@ xsampler vref vcm phi2 base_c1 base_c1_n hi lo lo hi chop_logic vref_held vcm_he
 vhi hi 0 {vdd}
 vlo lo 0 0
 
-* chopped replica and one replica held in each chop state, each into its own X held at VCM
-xchopped vref vcm x_chopped biasp chop chop_n sense_chopped sense_chopped vdd 0 replica
+* chopped replica and one replica held in each chop state, each into its own X held at VCM; run high, preset low
+xchopped vref vcm x_chopped biasp chop chop_n lo lo hi sense_chopped sense_chopped vdd 0 replica
 vx_chopped x_chopped 0 0.45
-xheld1 vref vcm x_held1 biasp hi lo sense_held1 sense_held1 vdd 0 replica
+xheld1 vref vcm x_held1 biasp hi lo lo lo hi sense_held1 sense_held1 vdd 0 replica
 vx_held1 x_held1 0 0.45
-xheld2 vref vcm x_held2 biasp lo hi sense_held2 sense_held2 vdd 0 replica
+xheld2 vref vcm x_held2 biasp lo hi lo lo hi sense_held2 sense_held2 vdd 0 replica
 vx_held2 x_held2 0 0.45
 
 * rshunt: 1 TOhm from every node, leakage level; the clock generator and the sampler's latches need it for

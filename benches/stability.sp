@@ -21,7 +21,7 @@ vvref vref 0 0.464
 vvcm vcm 0 0.45
 
 * master without its clock and bank, wire loads as in the master
-xreplica vref vcm x biasp chop chop_n sense sense_in vdd 0 replica
+xreplica vref vcm x biasp chop chop_n run_n preset preset_n sense sense_in vdd 0 replica
 xintegrator x vcm ota_out vint sel_mid sel_mid_n run run_n preset preset_n vdd 0 integrator
 xsmoothing vint vctl 0 smoothing
 xbias vctl vint biasp preset preset_n sel_mid_n sel_hi_n run run_n vdd 0 bias_ref

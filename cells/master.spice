@@ -4,7 +4,7 @@ xclock clk run sel_mid sel_hi phi2 base_c1 base_c1_n base_c2 base_c2_n base_h1 b
 xbank vref vcm x base_c1 base_c1_n base_c2 base_c2_n base_h1 base_h1_n base_h2 base_h2_n mid_c1 mid_c1_n mid_c2 mid_c2_n mid_h1 mid_h1_n mid_h2 mid_h2_n hi_c1 hi_c1_n hi_c2 hi_c2_n hi_h1 hi_h1_n hi_h2 hi_h2_n vdd vss sc_bank
 * chop_n is left unused because the sampler retimes chop and makes its own complement
 xsampler vref vcm phi2 base_c1 base_c1_n run run_n preset preset_n chop vref_held vcm_held vcm_settled chop_held chop_held_n vdd vss reference_sampler
-xreplica vref_held vcm_held x biasp chop_held chop_held_n sense sense vdd vss replica
+xreplica vref_held vcm_held x biasp chop_held chop_held_n run_n preset preset_n sense sense vdd vss replica
 xintegrator x vcm_settled vint vint sel_mid sel_mid_n run run_n preset preset_n vdd vss integrator
 xsmoothing vint vctl vss smoothing
 xbias vctl vint biasp preset preset_n sel_mid_n sel_hi_n run run_n vdd vss bias_ref
@@ -38,6 +38,9 @@ cw_phi2 phi2 vss 1f
 * The logic's chop reaches only the sampler's first latch, whose switches alone would leave it a node of
 * about 1 fF; a lock run at tt, 1.32 V stopped there with timestep too small at a phase edge.
 cw_chop chop vss 5f
+* The same holds for clk, which meets one minimum inverter: a lock run at slow_cold, 1.32 V stopped with
+* timestep too small at node clk, 20 us after the clock step.
+cw_clk clk vss 5f
 cw_x x vss 3f
 cw_vint vint vss 2f
 cw_vctl vctl vss 2f

@@ -1,5 +1,5 @@
 * Tuning replica: two gm_cell units, chopped
-.subckt replica vref vcm x biasp chop chop_n sense sense_in vdd vss
+.subckt replica vref vcm x biasp chop chop_n run_n preset preset_n sense sense_in vdd vss
 
 * input chopper
 xci1_n vref chop gate_a vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
@@ -99,6 +99,60 @@ xaout6 xaout_5 amp_diode xaout_6 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0
 xaout7 xaout_6 amp_diode xaout_7 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xaout8 xaout_7 amp_diode vss vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
+* gate loop preset
+* During preset sense sits on x, which the integrator holds at vcm, and the mirror gate on the driver's
+* diode, so the loop leaves preset at its working point with the Miller capacitor charged, instead of
+* slewing that capacitor on one tail unit. The mirror stacks carry the vref-side current, about 0.8 of a
+* half tail, so a third input device takes that share of the driver's tail meanwhile. The diode then sits
+* within 3.5 mV of the mirror gate's working point at tt and slow_cold; on 100 kHz at fast_hot the share
+* is too large and it sits 9 mV low.
+* minimum switches, as in the choppers
+xps_n sense preset x vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xps_p sense preset_n x vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xpm_n mirror preset amp_diode vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xpm_p mirror preset_n amp_diode vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xtrim_en amp_tail preset_n trim_src vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+* 0.45 of an input device, so 0.82 of the tail stays in the diode
+xtrim vss vcm trim_src trim_src sg13_lv_pmos w=0.9u l=4u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+
+* preset booster: a second diode at the same current density, joined to the first during preset
+* The Miller capacitor settles on the diodes' gm. With BIASP fixed at the 20 kHz point, one diode alone left
+* 6 to 7 mV on the mirror gate at the end of preset and two leave 0.7 to 2.2 mV.
+xbst_tail bst_tail biasp vdd vdd sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 1 um long: the tail holds its drain at vdd outside preset, and a 0.13 um switch leaked 1.1 nA at fast_hot
+xbst_en bst_tail preset_n bst_src vdd sg13_lv_pmos w=0.6u l=1u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+* split as the driver's pair and trim device
+xbst_main bst_diode vcm bst_src bst_src sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbst_trim vss vcm bst_src bst_src sg13_lv_pmos w=0.9u l=4u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xbst1 bst_diode bst_diode xbst1_1 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbst12 xbst1_1 bst_diode xbst1_2 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbst13 xbst1_2 bst_diode xbst1_3 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbst14 xbst1_3 bst_diode xbst1_4 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbst15 xbst1_4 bst_diode xbst1_5 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbst16 xbst1_5 bst_diode xbst1_6 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbst17 xbst1_6 bst_diode xbst1_7 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbst18 xbst1_7 bst_diode vss vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbst2 bst_diode bst_diode xbst2_1 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbst22 xbst2_1 bst_diode xbst2_2 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbst23 xbst2_2 bst_diode xbst2_3 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbst24 xbst2_3 bst_diode xbst2_4 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbst25 xbst2_4 bst_diode xbst2_5 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbst26 xbst2_5 bst_diode xbst2_6 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbst27 xbst2_6 bst_diode xbst2_7 vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xbst28 xbst2_7 bst_diode vss vss sg13_lv_nmos w=0.15u l=0.75u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Joined to both sides of the driver, whose two gates are one node during preset anyway. The open
+* switches then leak alike from the two branches, and the driver stays balanced (one switch alone moved
+* sense by 0.15 mV at fast_hot).
+xbst_a bst_diode preset amp_diode vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xbst_m bst_diode preset mirror vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
+* power-down: Miller capacitor discharged
+* With sense and the mirror gate shorted, the gate lands above its working point when preset pulls sense to
+* vcm, and the diodes pull it down fast; from below they charge it with their feed current alone.
+* Two switches in series halve the open switch's leakage from sense, which reaches x (4 pA at fast_hot for one).
+xpd1 sense run_n pd_mid vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xpd2 pd_mid run_n mirror vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
 * Miller compensation of the gate loop, whose two poles (sense and mirror) are both high impedance
 * The rhigh in series moves the Miller zero into the left half plane on the 20 kHz band. A longer
 * one leaves the 100 kHz band's loop gain flat near its crossing, so it is kept short.
@@ -117,4 +171,9 @@ cw_sense sense vss 2f
 cw_amp_tail amp_tail vss 1f
 cw_amp_diode amp_diode vss 1f
 cw_comp comp vss 1f
+cw_trim_src trim_src vss 1f
+cw_bst_tail bst_tail vss 1f
+cw_bst_src bst_src vss 1f
+cw_bst_diode bst_diode vss 1f
+cw_pd_mid pd_mid vss 1f
 .ends replica

@@ -126,6 +126,24 @@ Figures are from single-bench runs on the schematic.
 | The first record with the shared rule ran straight to its end. | Sourcing a script clears every `stop` breakpoint. | Each check sets the next stop. |
 | The stability bench's AC sweeps failed with "DC solution failed" when Newton started from the locked point without the transient operating point. | An `op` starts the devices from their initial values, not from the last solution. | The circuit is written out again with the locked node voltages as nodesets and reloaded, and Newton alone then serves the operating point and the four AC sweeps. |
 
+## Start-up from a supply ramp
+
+The lock bench now runs every band twice, from the operating point with run low and from a supply ramp from
+0 V with run 100 us later. Figures are from single-bench runs on the schematic at slow_cold, 1.08 V on 20 kHz
+unless another corner is named.
+
+| failure | cause | fix |
+|---|---|---|
+| From the supply ramp the 20 kHz tail settled in 101.5 us, against 70.5 us from the operating point, and rose 35% over its final value (lock run of the earlier circuit). | In power-down BIASP and the integrator's bias gate sit at VDD, so the tails of the integrator's first stage and of the replica's gate driver are off and their nodes float to levels set by the supply's history. The integrator's tail (6 to 8 pF, mostly the pair's gates) then charges at 0.75 uA and its mirror gate (11 pF) at 0.375 uA, and the gate driver slews its 0.94 pF Miller capacitor on one tail unit. When PRESET ended the integrator's mirror gate sat 124 mV and sense 0.2 V under their working levels. The operating point parks those nodes near their levels, and every record started from it, so no bench saw the start. | Defined power-down levels in the integrator and a preset of the gate loop (the next rows). Both starts now settle alike, in 31.5 to 68.5 us at every corner and both supply edges (lock runs of this circuit). |
+| With the integrator's tail parked at VDD in power-down, the master drew 59 nA at slow_cold and 276 nA at fast_hot with run low, against 0.7 and 64 nA. | The pair's gates leak 4 to 200 nA into X and VCM with the tail at VDD. | The tail waits on VCM, where the pair sits at VSG = 0, and a 1.35 pF cap_cmim from the tail to a node that steps from VSS to VDD when run rises lifts it to within 50 to 150 mV of its level. The node floats after PRESET, since the capacitor left on the tail moved the locked X by 5 uV. |
+| With the PMOS cascode bias parked at VDD, power-down was no longer leakage only. | The cascode bias is an NMOS diode to VSS. | Not parked. |
+| With the whole mirror gate parked on VCM, it was still 10 mV over its level when PRESET ended, and meanwhile held the first stage's output near VSS. | From 0.45 V it falls only through the diode's own current. | The gate of the diode-side device waits on VCM and the output-side gate on VSS, and a 1 um switch joins them when run rises: they share their charge within 17 ns and land within 35 mV of the level at every corner, and the diode trims the rest. |
+| After the mirror gate was fixed, the first stage's output still ended PRESET 7 to 34 mV under its level. | The Miller capacitor left power-down holding 0.45 V and shed it through the 840 kOhm nulling rhigh over about 4 us. | Both plates wait on VCM in power-down, and the rhigh is shorted during PRESET. At fast_hot the output still ends PRESET 6 to 12 mV under its level, since the second stage, a diode during PRESET, is near triode once locked (vint at 0.16 V); that is not a settling error and the loop takes it up. |
+| With sense tied to X and the mirror gate tied to the gate driver's diode during PRESET, the mirror gate sat about 11 mV over its level. | The replica's mirror stacks carry the VREF-side current, about 0.8 of a half tail, while the driver's diode carries the whole half. | A third input device takes that share of the driver's tail during PRESET. The gate then lands within 3.6 mV of its level at the preset bias at tt and slow_cold, and 9 mV low on 100 kHz at fast_hot. |
+| With one diode, the mirror gate was still 6 to 7 mV from its level when PRESET ended, and 5 to 7 fC, most of a 20 kHz packet, went into X after it. | The Miller capacitor settles on the diode's gm, about 3 us on 20 kHz. | A second diode at the same current density, on a unit tail of its own, joins the first during PRESET: 0.7 to 2.2 mV and at most 2.1 fC. |
+| From the operating point at slow_cold, 1.32 V the gate loop's mirror gate ended PRESET 5.4 mV low. | With the Miller capacitor charged, the gate lands under its level when PRESET pulls sense to VCM, and the diodes charge it up on their feed current alone. | Sense and the mirror gate are shorted in power-down, so the gate lands over its level and the diodes pull it down fast. |
+| A lock run of this circuit at slow_cold, 1.32 V stopped with timestep too small at node clk, 20 us after the clock step. | The clock pin meets one minimum inverter in the clock generator, about 0.1 fF behind the bench's 1 kOhm, as chop did before. | A 5 fF wire load on clk in the master. |
+
 ## Simulation cost
 
 These came up while the CI's CPU time was cut. Each lever was tried on 30 us scratch copies of the decks
