@@ -12,6 +12,10 @@ vss vss 0 0
 * chop both rise (an even microsecond), or the new edges are stepped over.
 vclk clk_src 0 pulse(0 {vdd} {t_clock} 5n 5n 495n 1u)
 rclk clk_src clk 1k
+* The clock pin meets one minimum inverter, so without its wire a lock run at slow_cold, 1.32 V stopped with
+* timestep too small at node clk. The load sits here and not in the master, where it cost the whole circuit
+* 30% more Newton iterations.
+cw_clk clk 0 5f
 vchop chop_src 0 pulse(0 {vdd} {t_chop+0.1n} 5n 5n 995n 2u)
 rchop chop_src chop 1k
 bchop_n chop_n_src 0 v = v(vdd) - v(chop_src)

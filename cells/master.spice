@@ -38,9 +38,6 @@ cw_phi2 phi2 vss 1f
 * The logic's chop reaches only the sampler's first latch, whose switches alone would leave it a node of
 * about 1 fF; a lock run at tt, 1.32 V stopped there with timestep too small at a phase edge.
 cw_chop chop vss 5f
-* The same holds for clk, which meets one minimum inverter: a lock run at slow_cold, 1.32 V stopped with
-* timestep too small at node clk, 20 us after the clock step.
-cw_clk clk vss 5f
 cw_x x vss 3f
 cw_vint vint vss 2f
 cw_vctl vctl vss 2f
