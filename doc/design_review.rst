@@ -7,7 +7,8 @@ S2). The first circuit was then reviewed from its netlists and short single-bloc
 the whole-circuit benches added L1, and the revised plan was reviewed once more (P1 to P3). The whole
 circuit was reviewed from a clean-clone run (W1 to W5), and the plan revised after it once more (Q1 to
 Q5). The circuit after the corner work was reviewed from a clean-clone run (M1 to M6), and the plan
-revised after that review once more (N1 to N4). Each finding below was accepted and the plan was changed. Where the circuit is not changed yet, the
+revised after that review once more (N1 to N4). A start from a supply ramp, found on the whole circuit
+after those reviews, is case E1. Each finding below was accepted and the plan was changed. Where the circuit is not changed yet, the
 case says so and the work stands in ``signoff/pending``.
 Figures in the last column are named by the bench that prints them. "Open" means the case is covered by
 a row that is still in ``signoff/pending``.
@@ -241,9 +242,9 @@ a row that is still in ``signoff/pending``.
        the driver's input (Middlebrook's double injection, zero DC) at each band's lock, taken as a DC
        operating point with X fed the bank's mean current. The integrator's Miller capacitor went from 1 to
        3 pF (30 to 34 degrees before). The tail's excursion is now taken from the end of the first PRESET
-       cycle. It is set inside PRESET by the slow fall of vint and BIASP and by the gate loop still settling
-       at release; three attempts (more preset current, a PRESET-only BIASP pull-down, a gate-loop preset)
-       reached +51% at best, so this part stays open.
+       cycle. The gate loop is preset during PRESET and no longer slews after it (case E1). The excursion is
+       set inside PRESET by the slow fall of vint and BIASP onto a preset level that follows VDD, so this
+       part stays open.
      - stability row amplifier_stability (at least 45 degrees): 59.3, 51.5 and 51.0 degrees at tt, slow_cold
        and fast_hot (fourth clean-clone run, 2f7cb0c; 62.6, 64.8 and 54.5 in the run of 830f5d1); lock ``excursion_pct`` +72 and +115% at tt, -90 and -74% at slow_cold and +156 and +219% at fast_hot at 1.08 and 1.32 V (clean-clone run of 830f5d1; ``margin`` in ``signoff/pending``)
    * - Q1
@@ -374,3 +375,9 @@ a row that is still in ``signoff/pending``.
      - C and the Cc ratios stay as specified; the pins' term is taken out in the master (case M4).
      - f0 rows with the pins shorted against 1 kOhm at tt (+0.79, +1.32, +0.85% against +0.81, +1.31,
        +0.88% before the chop drive was matched, single f0 runs); f0_100k_typ
+   * - E1
+     - Run 100 us after a supply ramp, slow_cold, 1.08 V, 20 kHz. Nodes floating in power-down left lock
+       at 101.5 us.
+     - blocks lock_settle
+     - Defined power-down levels in the integrator, and a gate-loop preset.
+     - lock ``settle_ramp_us``

@@ -38,9 +38,9 @@ whole-circuit benches run that netlist in Icarus through d_cosim, and only the l
 | biquad, filter | cells/biquad.spice, cells/filter.spice | four functions a section (input, damping, two integrators of two units), two cap_cmim; three sections in cascade, the last (biquad_out) the same body with its band-pass capacitor less the 2 pF load |
 | sc_bank | cells/sc_bank.spice | stray-insensitive switched-capacitor resistor, Cc = 2, 5 or 10 units of 0.313 pF, each group on its own gated phases, one 0.3/0.3 um switch a unit at each plate, idle plates on VCM |
 | nonoverlap | cells/nonoverlap.spice | two-phase non-overlapping clock from CLK: a latch of two three-input NAND gates whose three-stage delay lines of ordinary inverters set a dead time of 2.75 to 3.8 ns, charge and hold phases for each bank group, gated by run, SEL_MID and SEL_HI; the driven plates' phases come from the ends of the delay lines and lag by 2.5 to 3.4 ns, so the x-side switches open first. No starved stage or slow ramp drives a gate |
-| replica | cells/replica.spice | two gm units chopped at fCLK/2, both drains held at VCM by a Miller-compensated OTA on the mirror gate, inputs on the sampled copies of VREF and VCM |
+| replica | cells/replica.spice | two gm units chopped at fCLK/2, both drains held at VCM by a Miller-compensated OTA on the mirror gate, inputs on the sampled copies of VREF and VCM. During PRESET sense sits on X and the mirror gate on the OTA's diode, so the gate loop starts at its working point whatever the supply did before |
 | reference_sampler | cells/reference_sampler.spice | copies of VREF and VCM for the replica, tracking in phase 2 and held in phase 1 on 2 pF, a two-stage copy of VCM for the integrator that opens at the end of phase 2, and the replica's chop retimed to the start of phase 2 by two dynamic latches with matched outputs, so that the replica and the bank see the same settled pins |
-| integrator | cells/integrator.spice | two-stage Miller OTA (PMOS-input cascoded first stage with a 120/12 um pair and a 10/80 um mirror for 0.13 mV of offset sigma, NMOS common-source second stage, 4 pF Miller capacitor with an 840 kOhm nulling rhigh), Cint 3.6 pF on 20 kHz and 4.2 pF on 50 and 100 kHz, Chold 20 pF, output open and X on VCM during PRESET |
+| integrator | cells/integrator.spice | two-stage Miller OTA (PMOS-input cascoded first stage with a 120/12 um pair and a 10/80 um mirror for 0.13 mV of offset sigma, NMOS common-source second stage, 4 pF Miller capacitor with an 840 kOhm nulling rhigh), Cint 3.6 pF on 20 kHz and 4.2 pF on 50 and 100 kHz, Chold 20 pF, output open and X on VCM during PRESET. In power-down the first stage's tail, mirror gate and Miller capacitor wait on VCM (half the mirror gate on VSS), and the run edge kicks the tail up, so the stage reaches its working point within PRESET |
 | smoothing | cells/smoothing.spice | rhigh and cap_cmim low-pass |
 | bias_ref | cells/bias_ref.spice | Mctl, four-unit BIASP diode, preset to the selected band's lock point, power-down pull-up |
 | master | cells/master.spice | the tuning loop |

@@ -107,7 +107,7 @@ alone 384 cycles would do, but the judged slow_cold THD would then read about 1.
 | bands | 1027 us: 100 kHz, 50 kHz from 160 us, 20 kHz from 460 us; two periods judged after each READY | 95 minutes |
 | from_enable | 577 us from EN on 20 kHz; READY at 475.5 us, two periods judged | 55 minutes |
 | f0 | the master from run on each band until its tail is settled (at most 200 us), then three AC sweeps of the held filter | 45 minutes |
-| lock | the master from run on each band until settled (at most 200 us), a 5% clock step, then until settled again (at most 150 us) | 45 minutes |
+| lock | on each band, the master from run until settled (at most 200 us), a 5% clock step, then until settled again (at most 150 us); then the master from a supply ramp, 100 us of power-down, and from run until settled (at most 200 us) | 60 minutes |
 | noise | 80 us of master on 100 kHz and one .noise sweep | 20 minutes |
 | bank, master_chop | a few tens of us of the bank, and of the replica with the clock generator and the reference sampler that drive its chop | 10 minutes |
 | stability | no transient of its own: on each band, one 400 us transient operating point in steps of at most 0.1 us, then an operating point and four AC sweeps from its node voltages | 10 minutes |
@@ -129,6 +129,16 @@ with 2% more Newton iterations. The thd run at tt kept its 32,384 points.
 One lever was tried against it and not taken: the 17 tail units that load BIASP in the master's benches as
 one 34/8 um device. In three paired 30 us runs of the f0 deck on 100 kHz at tt the ratio of CPU was 1.04
 (0.89 to 1.10), so it saves nothing that the machine's noise does not hide.
+
+## Power-down levels and the gate-loop preset
+
+The integrator's power-down levels (nine MOS and a cap_cmim) and the replica's gate-loop preset (28 MOS)
+add to every run that holds the master. In three paired 30 us trials of the master from the operating
+point at tt (scratch copies of the lock deck's first record, run 30 us past run, with the clean-clone CI
+running beside them), both circuits took 4,385 time points, and the new one took 1.17 times the CPU
+(1.01 to 1.28). The supply-ramp record adds 100 us of power-down and a second settling record to each band
+of the lock bench. In a lock run at slow_cold, 1.08 V its power-down cost about 0.6 s a microsecond, about
+half of a locked microsecond, since the clock still runs.
 
 ## Clean-clone CI
 

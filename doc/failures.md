@@ -142,7 +142,7 @@ unless another corner is named.
 | With sense tied to X and the mirror gate tied to the gate driver's diode during PRESET, the mirror gate sat about 11 mV over its level. | The replica's mirror stacks carry the VREF-side current, about 0.8 of a half tail, while the driver's diode carries the whole half. | A third input device takes that share of the driver's tail during PRESET. The gate then lands within 3.6 mV of its level at the preset bias at tt and slow_cold, and 9 mV low on 100 kHz at fast_hot. |
 | With one diode, the mirror gate was still 6 to 7 mV from its level when PRESET ended, and 5 to 7 fC, most of a 20 kHz packet, went into X after it. | The Miller capacitor settles on the diode's gm, about 3 us on 20 kHz. | A second diode at the same current density, on a unit tail of its own, joins the first during PRESET: 0.7 to 2.2 mV and at most 2.1 fC. |
 | From the operating point at slow_cold, 1.32 V the gate loop's mirror gate ended PRESET 5.4 mV low. | With the Miller capacitor charged, the gate lands under its level when PRESET pulls sense to VCM, and the diodes charge it up on their feed current alone. | Sense and the mirror gate are shorted in power-down, so the gate lands over its level and the diodes pull it down fast. |
-| A lock run of this circuit at slow_cold, 1.32 V stopped with timestep too small at node clk, 20 us after the clock step. | The clock pin meets one minimum inverter in the clock generator, about 0.1 fF behind the bench's 1 kOhm, as chop did before. | A 5 fF wire load on clk in the master. |
+| A lock run of this circuit at slow_cold, 1.32 V stopped with timestep too small at node clk, 20 us after the clock step. | The clock pin meets one minimum inverter in the clock generator, about 0.1 fF behind the bench's 1 kOhm, as chop did before. | A 5 fF wire load on clk in the master benches' clock source. In the master itself the same load cost the whole circuit 30% more Newton iterations a time point (60 us of the thd deck at tt, 51,386 against 40,676), and the first clean-clone run of this circuit took 65 minutes and 459 CPU-minutes with it. |
 
 ## Simulation cost
 
