@@ -246,7 +246,7 @@ a row that is still in ``signoff/pending``.
        set inside PRESET by the slow fall of vint and BIASP onto a preset level that follows VDD, so this
        part stays open.
      - stability row amplifier_stability (at least 45 degrees): 59.3, 51.5 and 51.0 degrees at tt, slow_cold
-       and fast_hot (fourth clean-clone run, 2f7cb0c; 62.6, 64.8 and 54.5 in the run of 830f5d1); lock ``excursion_pct`` +72 and +115% at tt, -90 and -74% at slow_cold and +156 and +219% at fast_hot at 1.08 and 1.32 V (clean-clone run of 830f5d1; ``margin`` in ``signoff/pending``)
+       and fast_hot (fourth clean-clone run, 2f7cb0c; 62.3, 64.5 and 54.1 in the run of 53df882); lock ``excursion_pct`` -73 and +86% at tt, -100 and -99% at slow_cold and +100 and +168% at fast_hot at 1.08 and 1.32 V (clean-clone run of 53df882; ``margin`` in ``signoff/pending``)
    * - Q1
      - slow_cold, 1.08 V. Of the headroom levers only a 4 to 5 times wider input pair closes W1, and
        it raises the replica's compression.
@@ -300,7 +300,7 @@ a row that is still in ``signoff/pending``.
        the rest current factor and cascodes), 120 uV over 30 seeds of a scratch run of the integrator at
        its DC lock. A 4 pF Miller capacitor with an 840 kOhm nulling rhigh keeps its loop stable.
      - f0 mismatch rows and the spread table in the README; stability row amplifier_stability
-       62.6, 64.8 and 54.5 degrees at tt, slow_cold and fast_hot (clean-clone run of 830f5d1; 59.3, 51.5 and 51.0 before); the integrator's DC gain at fast_hot on 20 kHz (61 dB) and its gate leakage are open
+       62.3, 64.5 and 54.1 degrees at tt, slow_cold and fast_hot (clean-clone run of 53df882; 59.3, 51.5 and 51.0 before the integrator was grown); the integrator's DC gain at fast_hot on 20 kHz (61 dB) and its gate leakage are open
        (``margin`` in ``signoff/pending``)
    * - M2
      - fast_hot, 1.08 V, 20 kHz. The lock record after the clock step was a fixed 60 us, the tail still
@@ -309,16 +309,15 @@ a row that is still in ``signoff/pending``.
      - The record after the step ends by the settled-record rule (case N3), capped 150 us after the
        step. A band that reaches its cap prints none of its figures, the others print theirs, and the
        worst-band figures print only when every band has one. The record before the step, and each f0
-       record, are capped 200 us after run, since the 20 kHz tail at slow_cold, 1.08 V settles past 150 us
-       (case W5's excursion).
-     - lock rows lock_settle and lock_overshoot at both supply edges at every corner: settle_us 63.5 / 47.5 us at tt, 70.5 / 94.5 us at slow_cold and 69.5 / 68.5 us at fast_hot (1.08 / 1.32 V), overshoot_pct at most 4.9%, fast_hot 1.08 V included (clean-clone run of 830f5d1)
+       record, are capped 200 us after run, as is each lock record from a supply ramp.
+     - lock rows lock_settle and lock_overshoot at both supply edges at every corner: settle_us, worst of both starts, 47.5 / 42.5 us at tt, 68.5 / 44.5 us at slow_cold and 57.5 / 65.5 us at fast_hot (1.08 / 1.32 V), overshoot_pct at most 3.3%, fast_hot 1.08 V included (clean-clone run of 53df882)
    * - M3
      - Mismatch run, 100 kHz. Peak gain spans -0.91 to +1.22 dB over the ten samples while the corners
        give -0.03 to +0.03 dB.
      - datasheet figure and yield; the gm cell is drawn next
      - Open, with the gm cell's matching (the load mirror's ratio error, case N1). Peak gain per
        sample is printed by the f0 bench.
-     - peak gain per sample in the README's spread table (-0.91 to +1.22 dB, sigma 0.65 dB, clean-clone run of 830f5d1)
+     - peak gain per sample in the README's spread table (-0.92 to +1.22 dB, sigma 0.66 dB, clean-clone run of 53df882)
    * - M4
      - tt, 100 kHz. f0_100k_typ read 2.81%, every systematic term of one sign, 1.59% of it from the VREF
        and VCM pins' packets through their 1 kOhm.
@@ -328,7 +327,7 @@ a row that is still in ``signoff/pending``.
        cap_cmim, with the replica's chop retimed to the start of phase 2. With the pins shorted the sampler
        as first built, before its chop outputs were matched, gave f0 within 0.04% of the 1 kOhm pins at tt. The filter's C and the Cc ratios are as
        specified.
-     - f0_100k_typ 1.83% at tt (2.81% before; clean-clone run of 830f5d1); f0 rows at every corner; the extracted core is still to come (``layout``)
+     - f0_100k_typ 1.77% at tt (2.81% before the sampler; clean-clone run of 53df882); f0 rows at every corner; the extracted core is still to come (``layout``)
    * - M5
      - tt. The loop gain is proportional to dV, and at 50 mV the 20 kHz loop oscillated; the port
        table gives one VREF and no range.
@@ -341,14 +340,14 @@ a row that is still in ``signoff/pending``.
        slow_cold the output still grows when READY rises.
      - function_corners on 4 dB of margin
      - Open, with the gm cell's matching: H2's cause and the 20 kHz READY count from the slowest corner.
-     - from_enable ``thd_db`` at every corner (-46.8, -45.8 and -44.2 dB at tt, slow_cold and fast_hot, H2 -44.7 dB at fast_hot, clean-clone run of 830f5d1)
+     - from_enable ``thd_db`` at every corner (-46.6, -45.7 and -44.5 dB at tt, slow_cold and fast_hot, H2 -45.1 dB at fast_hot, clean-clone run of 53df882)
    * - N1
      - Mismatch run with the integrator at 0.15 mV. The filter cells' load-mirror ratio error scales each
        cell's gm, which the chopped replica cannot see: about 1.6, 1.2 and 0.8% of f0 sigma.
      - f0 spread budget; explains M3
      - Open, with the gm cell's matching: wider mirror segments where the doublet allows, the target set
        from the whole stack (sigma at most 2.5%, every sample within 7%).
-     - f0 mismatch rows and the spread table: sigma 2.5, 2.3 and 1.6% on 20, 50 and 100 kHz, worst sample 6.9, 8.6 and 6.1% (sample 6), clean-clone run of 830f5d1
+     - f0 mismatch rows and the spread table: sigma 1.5, 1.9 and 1.2% on 20, 50 and 100 kHz, worst sample 4.7, 6.9 and 4.5% (sample 6), clean-clone run of 53df882
    * - N2
      - Clean clone with every view. Per-run budgets times the run counts, with the model, the flow, the
        biquad's own configuration and four faults, come to about 270 CPU-minutes against 200.
@@ -356,7 +355,7 @@ a row that is still in ``signoff/pending``.
      - Partly. The stability bench finds each band's lock once (97 to 23 s of CPU at tt). The rest is
        for the work that adds the views and faults: the whole-circuit runs and the f0 runs must get
        cheaper.
-     - CPU per run and in total in ``doc/cpu_time.md`` from the clean-clone run (258 CPU-minutes and 36.0 minutes of wall time for 830f5d1, 237 and 33.0 for d6815f0 with the same cells and benches); ``ci_run_time`` in
+     - CPU per run and in total in ``doc/cpu_time.md`` from the clean-clone run (329 CPU-minutes and 47.4 minutes of wall time for 53df882, whose lock bench also starts every band from a supply ramp; 258 and 36.0 for 830f5d1); ``ci_run_time`` in
        ``signoff/pending``
    * - N3
      - Lock bench, a loop with a 10 kHz crossing and zeta 0.35. Two 10-period halves straddling an
@@ -380,4 +379,4 @@ a row that is still in ``signoff/pending``.
        at 101.5 us.
      - blocks lock_settle
      - Defined power-down levels in the integrator, and a gate-loop preset.
-     - lock ``settle_ramp_us``
+     - lock ``settle_ramp_us``, at most 68.5 us (clean-clone run of 53df882)

@@ -64,51 +64,66 @@ whole-circuit benches run that netlist in Icarus through d_cosim, and only the l
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet), from the clean-clone `.ci/run` of
-commit 830f5d1 recorded in `doc/cpu_time.md` (`signoff run signoff/disgmc.toml`, SIGNOFF OPEN: everything
-that failed is in `signoff/pending`). A clean-clone run of d6815f0, whose cells, benches and measurement code
-are the same, gave the same values. Corners: tt is 1.2 V and 27 C, slow_cold is ss at 1.08 V and
+commit 53df882 recorded in `doc/cpu_time.md` (`signoff run signoff/disgmc.toml`, SIGNOFF OPEN: everything
+that failed is in `signoff/pending`). Corners: tt is 1.2 V and 27 C, slow_cold is ss at 1.08 V and
 0 C with wcs passives, fast_hot is ff at 1.32 V and 70 C with bcs passives.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
 | thd_100k | at most -40 dB | -49.4 dB | -49.6 dB | -48.9 dB | met |
-| function_typ (bands) | at most -40 dB | -46.8 dB (100 / 50 / 20 kHz: -49.4 / -47.6 / -46.8) | | | met |
-| function_corners (from_enable) | at most -40 dB | -46.8 dB | -45.8 dB | -44.2 dB | met |
+| function_typ (bands) | at most -40 dB | -46.3 dB (100 / 50 / 20 kHz: -49.3 / -47.5 / -46.3) | | | met |
+| function_corners (from_enable) | at most -40 dB | -46.6 dB | -45.7 dB | -44.5 dB | met |
 | f0_100k_typ | at most 3% | 1.8% high | | | met, 1.2% of margin |
 | f0_20k / f0_50k / f0_100k | at most 8% | 1.0 / 2.0 / 1.8% high | 3.2 / 3.3 / 3.0% high | 2.8% low / 0.3 / 0.7% high | met |
-| f0 mismatch rows, 10 samples | at most 10% | worst 6.9 / 8.6 / 6.1% | | | met |
+| f0 mismatch rows, 10 samples | at most 10% | worst 4.7 / 6.9 / 4.5% | | | met |
 | gain_100k | -2 to +1 dB | +0.03 dB | 0.00 dB | -0.03 dB | met |
-| lock_settle | at most 100 us | 63.5 us at 1.08 V, 47.5 us at 1.32 V | 70.5 us, 94.5 us | 69.5 us, 68.5 us | met |
-| lock_overshoot | at most 20% | 0.98%, 2.1% | 3.1%, 4.9% | 0.18%, 2.8% | met |
-| amplifier_stability | at least 45 degrees | 62.6 | 64.8 | 54.5 | met |
+| lock_settle (worst start) | at most 100 us | 47.5 us at 1.08 V, 42.5 us at 1.32 V | 68.5 us, 44.5 us | 57.5 us, 65.5 us | met |
+| lock_overshoot | at most 20% | 0.99%, 0.82% | 3.2%, 3.3% | 0.18%, 0.11% | met |
+| amplifier_stability | at least 45 degrees | 62.3 | 64.5 | 54.1 | met |
 | noise | at most 300 uV | 186 uV | 172 uV | 206 uV | met (stretch 200 uV missed at fast_hot) |
 | supply_current | at most 11 uA | 6.14 uA (5.22 transient plus 0.93 logic core) | | | met |
 | tail_headroom (own row) | at least 50 mV | 261 mV | 82 mV | 201 mV | met |
-| replica_swap_charge (own row) | at most 1% | 0.48% | 0.43% | 0.25% | met |
+| replica_swap_charge (own row) | at most 1% | 0.49% | 0.42% | 0.21% | met |
 | bank_charge (own row) | at most 0.5% | 0.025% | 0.0085% | 0.010% | met |
 | bank_offset (own row) | at most 1% | 0.084% | 0.066% | 0.031% | met |
 | clock_dead_time (own row) | at least 2 ns | 3.03 ns | 3.81 ns | 2.75 ns | met |
 
 The reference sampler took the VREF and VCM pins' term out of f0 (1.59% on 100 kHz before), so f0_100k_typ
-went from 2.81 to 1.83%. What is left at tt is the replica's compression and chop charge, less the
-integrator pair's gate leakage on 20 kHz. The 50 kHz band sits 0.01% outside the plan's centring target of
-2%. The lock rows now have a figure at every corner and supply edge, but the 20 kHz tail at slow_cold,
-1.32 V takes 94.5 us, because the replica's gate loop has not settled when PRESET ends and the tail falls to a
-quarter of its value first (`margin` in `signoff/pending`).
+went from 2.81 to 1.77%. What is left at tt is the replica's compression and chop charge, less the
+integrator pair's gate leakage on 20 kHz. The 50 kHz band sits 0.005% outside the plan's centring target of
+2%.
+
+The lock bench runs every band from two starts. The first is the operating point with run low, a settled
+power-down state. The second is a supply ramp from 0 V in 1 us with run low, the clock running once VDD is
+up, and run 100 us later, which leaves any node that power-down does not hold where the supply's history put
+it. lock_settle is the worst band of the worst start. In power-down the integrator's first stage and the
+replica's gate loop now wait at defined levels and reach their working points within PRESET, so both starts
+settle alike (worst band, in us, at 1.08 / 1.32 V):
+
+| start | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| operating point, run low | 46.5 / 42.5 | 68.5 / 41.5 | 57.5 / 65.5 |
+| supply ramp, run 100 us later | 47.5 / 42.5 | 68.5 / 44.5 | 57.5 / 65.5 |
+
+The 20 kHz band is the slowest at every corner, 50 and 100 kHz settle in 31.5 to 55.5 us. Before the power-down
+levels, the supply ramp took 101.5 us at slow_cold, 1.08 V on 20 kHz (a single lock run). What sets the
+settling now is the preset level: BIASP falls from VDD onto preset diodes fed through rhigh from VDD, so the
+tail ends PRESET 26% low at slow_cold, 1.08 V on 20 kHz (a scratch lock record) and peaks 168% high inside
+PRESET at fast_hot, 1.32 V, and the loop then takes it to its lock (`margin` in `signoff/pending`).
 
 The thd bench also gives the output's harmonics and checks the whole circuit's f0 against the held filter
 at the same bias (a held-filter transient at the run's mean BIASP, same input and DFT window):
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| h2_db | -57.9 | -71.8 | -53.1 |
+| h2_db | -58.0 | -71.7 | -53.2 |
 | h3_db | -50.1 | -49.6 | -51.1 |
 | f0_gap_pct (whole circuit less held filter) | +0.04% | +0.04% | +0.03% |
-| held_phase_deg (held AC at 100 kHz) | +8.7 | +16.4 | +2.2 |
+| held_phase_deg (held AC at 100 kHz) | +8.5 | +16.4 | +2.0 |
 
 The held AC's phase lies 12.0, 13.5 and 9.6 degrees above the held transient's at tt, slow_cold and fast_hot.
 That is the cells' compression at 25 mV, a true large-signal shift of -1.4 to -2.0% of f0. The whole
-circuit now locks BIASP within 12 uV of the f0 bench at tt (0.76903 against 0.76902 V), against 0.8 mV
+circuit now locks BIASP within 12 uV of the f0 bench at tt (0.76906 against 0.76907 V), against 0.8 mV
 before: the replica's chop is retimed inside the master, so the co-simulated logic's output delay no longer
 reaches it.
 
@@ -116,14 +131,16 @@ The spread over the ten mismatch samples at tt (signed, from each sample's f0, a
 
 | figure | lowest | highest | mean | sigma |
 |---|---|---|---|---|
-| f0, 20 kHz | -1.1% | +6.9% | +1.8% | 2.5% |
-| f0, 50 kHz | +1.2% | +8.6% | +3.1% | 2.3% |
-| f0, 100 kHz | +1.1% | +6.1% | +2.6% | 1.6% |
-| peak gain, 100 kHz | -0.91 dB | +1.22 dB | -0.07 dB | 0.65 dB |
+| f0, 20 kHz | +0.3% | +4.7% | +1.9% | 1.5% |
+| f0, 50 kHz | +0.2% | +6.9% | +2.6% | 1.9% |
+| f0, 100 kHz | +0.6% | +4.5% | +2.1% | 1.2% |
+| peak gain, 100 kHz | -0.92 dB | +1.22 dB | -0.07 dB | 0.66 dB |
 
-Before the integrator was grown the sigma was 3.7, 3.1 and 2.6%. Sample 6 still lies above the others on
-every band (+6.9, +8.6 and +6.1%), so part of the master's common shift is left, and the peak gain still
-spreads as before (the filter cells' load mirrors, design-review case N1). The lock bench prints X's
+The f0 spread fell from sigma 2.5, 2.3 and 1.6% in the run before the power-down levels (3.7, 3.1 and 2.6%
+before the integrator was grown). Why is not isolated; the integrator and the replica gained devices with
+mismatch of their own. Sample 6 still lies above the others on every
+band (+4.7, +6.9 and +4.5%), and the peak gain, which the filter cells set, spreads as before (their load
+mirrors, design-review case N1). The lock bench prints X's
 distance from VCM at the end of phase 2 (x_err_mv): at most 0.15 mV over the six runs (20 kHz, fast_hot).
 The model, logic bench, reset test and flow rows are not built yet.
 

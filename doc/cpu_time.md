@@ -116,8 +116,8 @@ The f0 and lock records are checked every 2 us and end at the first check where 
 ending at the check and one 30 us earlier, have each moved less than 0.15% between their halves and agree
 within 0.15% (benches/settled.ctl). The 30 us is the price of reading a ringing loop right: ended at the
 first window that passes, a loop with zeta 0.35 reads 1.7% of overshoot where the truth is 31%. The caps
-are 200 us after run, since the 20 kHz tail at slow_cold, 1.08 V settles past 150 us, and 150 us after the
-clock step. bands is the longest single run, so it bounds the wall time of CI whatever the number of cores.
+are 200 us after run (the 20 kHz tail at slow_cold, 1.08 V settled past 150 us before the power-down
+levels), and 150 us after the clock step. bands is the longest single run, so it bounds the wall time of CI whatever the number of cores.
 
 ## The reference sampler
 
@@ -134,7 +134,7 @@ one 34/8 um device. In three paired 30 us runs of the f0 deck on 100 kHz at tt t
 
 The integrator's power-down levels (nine MOS and a cap_cmim) and the replica's gate-loop preset (28 MOS)
 add to every run that holds the master. In three paired 30 us trials of the master from the operating
-point at tt (scratch copies of the lock deck's first record, run 30 us past run, with the clean-clone CI
+point at tt (scratch copies of the lock deck's first record, run 30 us past run, with one other simulation
 running beside them), both circuits took 4,385 time points, and the new one took 1.17 times the CPU
 (1.01 to 1.28). The supply-ramp record adds 100 us of power-down and a second settling record to each band
 of the lock bench. In a lock run at slow_cold, 1.08 V its power-down cost about 0.6 s a microsecond, about
@@ -160,6 +160,8 @@ the job less its set-up and tests (under a minute).
 | fifth | 830f5d1 | the master's offset and pin term: the larger integrator, the reference sampler, records that end on two windows 30 us apart, the stability bench's single lock per band | 36.0 min | 258.1 min | 258.5 min | SIGNOFF OPEN |
 | sixth | d6815f0 | the same cells and benches (documents only) | 33.0 min | 236.8 min | 236.5 min | SIGNOFF OPEN, the same values.csv |
 | seventh | 0d7ffcf | the same cells and benches (documents only) | 31.1 min | 222.1 min | | SIGNOFF OPEN, the same values.csv |
+| eighth | c865a04 | power-down levels in the integrator, the gate-loop preset, a 5 fF clk load in the master, and the lock bench's supply-ramp records | 65.0 min | 458.7 min | | SIGNOFF OPEN |
+| ninth | 53df882 | the same with the clk load moved to the master benches' clock source | 47.4 min | 329.1 min | 327.7 min | SIGNOFF OPEN |
 
 The third run meets the budget of 200 CPU-minutes and 35 minutes. Two later clean clones of the same
 benches (76f9975 and d64cbff, which change only documents and comments) took 25.9 and 24.8 minutes of wall
@@ -241,3 +243,31 @@ first check.
 `make typical`, the README's main job, runs the typical f0 and thd runs side by side. On a fresh clone of
 385df84 it took 9.2 minutes of wall time and 12.3 CPU-minutes, with the machine otherwise idle. The thd
 run alone sets it (9.2 minutes).
+
+Each bench in the ninth run:
+
+| bench | runs | minutes a run | minutes in all | against the fifth run |
+|---|---|---|---|---|
+| bands | 1 (tt) | 33.9 | 33.9 | 27.6 |
+| from_enable | 3 | 18.3 (tt), 19.5 (slow_cold), 26.2 (fast_hot) | 64.0 | 57.5 |
+| thd | 3 | 10.7 (tt), 8.7 (slow_cold), 9.5 (fast_hot) | 28.9 | 28.8 |
+| f0 | 13 | 5.0 (tt), 7.2 (slow_cold), 7.2 (fast_hot), 4.6 to 6.2 (10 samples) | 72.6 | 67.2 |
+| lock | 6 | 16.7 to 20.7 | 112.1 | 61.7 |
+| stability | 3 | 0.5 | 1.5 | 1.3 |
+| noise | 3 | 1.5 to 1.8 | 4.9 | 4.7 |
+| bank | 3 | 1.5 to 1.7 | 4.9 | 5.6 |
+| master_chop | 3 | 1.6 to 1.7 | 5.0 | 4.2 |
+| all | 38 | | 327.7 | 258.5 |
+
+The lock bench nearly doubled: every band now has a second record, 100 us of power-down from a supply ramp
+and then from run until the settled-record rule holds, 186 to 239 us in all, and the master costs about 17%
+more a microsecond. Its runs start after the thirteen f0 runs, 30 minutes into the job, so the last of them
+ends the job. The f0 records end about as before (102 to 104 us after run at tt), and the new master's cost
+shows in f0's 8% more. In the eighth run the 5 fF clk load inside the master
+cost the whole circuit 30% more Newton iterations a time point (60 us of the thd deck at tt: 51,386
+iterations at 8,224 points against 40,676 at 7,886 without it), and bands, from_enable and thd took 209
+CPU-minutes against 127 in the ninth. The job is over its budget of 200 CPU-minutes and 35 minutes, and
+bands over the 25 minutes allowed to one run; on 2 cores it would take over two and a half hours, beyond
+CI's limit. The levers left are the preset level (the tail runs 26% low to 168% high during PRESET, and the loop
+then takes 31.5 to 68.5 us to settle, which every f0 and lock record waits out) and the lock bench's
+power-down segment, 18 times 100 us with the clock running.
