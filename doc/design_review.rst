@@ -8,7 +8,7 @@ the whole-circuit benches added L1, and the revised plan was reviewed once more 
 circuit was reviewed from a clean-clone run (W1 to W5), and the plan revised after it once more (Q1 to
 Q5). The circuit after the corner work was reviewed from a clean-clone run (M1 to M6), and the plan
 revised after that review once more (N1 to N4). A start from a supply ramp, found on the whole circuit
-after those reviews, is case E1. Each finding below was accepted and the plan was changed. Where the circuit is not changed yet, the
+after those reviews, is case E1, and a review of the README's Ports table is case D1. Each finding below was accepted and the plan was changed. Where the circuit is not changed yet, the
 case says so and the work stands in ``signoff/pending``.
 Figures in the last column are named by the bench that prints them. "Open" means the case is covered by
 a row that is still in ``signoff/pending``.
@@ -380,3 +380,9 @@ a row that is still in ``signoff/pending``.
      - blocks lock_settle
      - Defined power-down levels in the integrator, and a gate-loop preset.
      - lock ``settle_ramp_us``, at most 68.5 us (clean-clone run of 53df882)
+   * - D1
+     - Ports table. No source impedance for CLK, VREF and VCM, no core output per ``core_*`` pin,
+       and no rule that EN is low while VDD comes up.
+     - f0_100k_typ missed at 10 kOhm
+     - The Ports table states all three.
+     - README Ports table

@@ -52,14 +52,30 @@ whole-circuit benches run that netlist in Icarus through d_cosim, and only the l
 | port | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| EN | in | enable, active high; low powers everything down |
+| EN | in | enable, active high. Low powers everything down and is the control logic's only reset, so EN must be low while VDD comes up |
 | BAND[1:0] | in | 00 = 20 kHz, 01 = 50 kHz, 10 and 11 = 100 kHz |
-| CLK | in | 1 MHz tuning clock |
-| VREF | in | VCM + 14 mV = 0.464 V |
-| VCM | in | 0.45 V common mode |
+| CLK | in | 1 MHz tuning clock through 1 kOhm, 5 ns edges |
+| VREF | in | VCM + 14 mV = 0.464 V through 1 kOhm |
+| VCM | in | 0.45 V common mode through 1 kOhm |
 | IN | in | 40 mVpp square wave about VCM, synchronous with CLK |
 | OUT | out | sine about VCM, drives 2 pF |
 | READY | out | high 128, 256 or 464 cycles after preset on the 100, 50 or 20 kHz band |
+
+Every figure in the results was measured with the source impedances in the table. f0 moves with the VREF
+and VCM source resistance, so another reference impedance needs its own run.
+
+The logic core's outputs enter the top cell as `core_*` pins. The top cell buffers each plain pin and
+inverts each `core_*_inv` pin to make the complement, so both pins of a pair take the same core output.
+Wiring a core complement such as RUN_N to a `core_*_inv` pin would invert every switch phase.
+
+| top-cell pins | core output |
+|---|---|
+| core_run, core_run_inv | RUN |
+| core_sel_mid, core_sel_mid_inv | SEL_MID |
+| core_sel_hi, core_sel_hi_inv | SEL_HI |
+| core_chop, core_chop_inv | CHOP |
+| core_preset, core_preset_inv | PRESET |
+| core_ready | READY |
 
 ## Results
 

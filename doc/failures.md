@@ -144,6 +144,16 @@ unless another corner is named.
 | From the operating point at slow_cold, 1.32 V the gate loop's mirror gate ended PRESET 5.4 mV low. | With the Miller capacitor charged, the gate lands under its level when PRESET pulls sense to VCM, and the diodes charge it up on their feed current alone. | Sense and the mirror gate are shorted in power-down, so the gate lands over its level and the diodes pull it down fast. |
 | A lock run of this circuit at slow_cold, 1.32 V stopped with timestep too small at node clk, 20 us after the clock step. | The clock pin meets one minimum inverter in the clock generator, about 0.1 fF behind the bench's 1 kOhm, as chop did before. | A 5 fF wire load on clk in the master benches' clock source. In the master itself the same load cost the whole circuit 30% more Newton iterations a time point (60 us of the thd deck at tt, 51,386 against 40,676), and the first clean-clone run of this circuit took 65 minutes and 459 CPU-minutes with it. |
 
+## Port conditions
+
+The Ports table in the README left out three conditions that the figures depend on.
+
+| failure | cause | fix |
+|---|---|---|
+| The table gave no source impedance for CLK, VREF and VCM, though every figure was measured with each through 1 kOhm and CLK with 5 ns edges. With VREF and VCM through 10 kOhm, f0 at tt read 1.41 / 2.86 / 3.10% high on 20 / 50 / 100 kHz, against 1.01 / 2.01 / 1.77% through 1 kOhm, so f0_100k_typ was missed (`signoff sim ... f0 --corner tt` on a scratch copy of 8c774d1 with both resistors at 10 kOhm, schematic). | The bank's packets and the reference sampler draw from the pins, so their means move with the source resistance (cases R6 and M4). | The CLK, VREF and VCM rows state the impedances, and a sentence under the table says that another reference impedance needs its own run. |
+| The README said that the logic core's outputs enter the top cell as `core_*` nodes, but not which output each pin takes. | The top cell inverts each `core_*_inv` pin to make the complement, so the pin takes RUN, not RUN_N, and likewise for SEL_MID, SEL_HI, CHOP and PRESET. Wired to the core's own complements, every switch phase would be inverted. | A table under Ports gives the core output for every pin. |
+| With EN already high while VDD comes up, the flip-flops start in any state. From RUN, PRESET and READY all high the logic holds PRESET high for good with READY high, so the loop never runs and READY claims a lock (read from `rtl/control.sv`, not simulated). | EN low is the control logic's only reset, and READY stops the counter whose carry ends PRESET. | The EN row says that EN must be low while VDD comes up. |
+
 ## Simulation cost
 
 These came up while the CI's CPU time was cut. Each lever was tried on 30 us scratch copies of the decks
