@@ -80,7 +80,7 @@ Wiring a core complement such as RUN_N to a `core_*_inv` pin would invert every 
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet), from the clean-clone `.ci/run` of
-commit 53df882 recorded in `doc/cpu_time.md` (`signoff run signoff/disgmc.toml`, SIGNOFF OPEN: everything
+commit 3b358cd recorded in `doc/cpu_time.md`, which gave the same figures as the run of 53df882 (`signoff run signoff/disgmc.toml`, SIGNOFF OPEN: everything
 that failed is in `signoff/pending`). Corners: tt is 1.2 V and 27 C, slow_cold is ss at 1.08 V and
 0 C with wcs passives, fast_hot is ff at 1.32 V and 70 C with bcs passives.
 

@@ -162,6 +162,7 @@ the job less its set-up and tests (under a minute).
 | seventh | 0d7ffcf | the same cells and benches (documents only) | 31.1 min | 222.1 min | | SIGNOFF OPEN, the same values.csv |
 | eighth | c865a04 | power-down levels in the integrator, the gate-loop preset, a 5 fF clk load in the master, and the lock bench's supply-ramp records | 65.0 min | 458.7 min | | SIGNOFF OPEN |
 | ninth | 53df882 | the same with the clk load moved to the master benches' clock source | 47.4 min | 329.1 min | 327.7 min | SIGNOFF OPEN |
+| tenth | 3b358cd | the same cells and benches (documents only) | 52.5 min | 361.4 min | 361.2 min | SIGNOFF OPEN, the same values.csv |
 
 The third run meets the budget of 200 CPU-minutes and 35 minutes. Two later clean clones of the same
 benches (76f9975 and d64cbff, which change only documents and comments) took 25.9 and 24.8 minutes of wall
@@ -258,6 +259,10 @@ Each bench in the ninth run:
 | bank | 3 | 1.5 to 1.7 | 4.9 | 5.6 |
 | master_chop | 3 | 1.6 to 1.7 | 5.0 | 4.2 |
 | all | 38 | | 327.7 | 258.5 |
+
+The tenth run, of the same cells and benches, took 6 to 25% more in every bench (bands 36.4, from_enable
+72.7, thd 36.2, f0 79.4 and lock 119.1 minutes) and gave the same values.csv. That is the spread of this
+machine between two runs, which is why a lever is timed in pairs.
 
 The lock bench nearly doubled: every band now has a second record, 100 us of power-down from a supply ramp
 and then from run until the settled-record rule holds, 186 to 239 us in all, and the master costs about 17%
